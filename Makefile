@@ -18,5 +18,10 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* \|^\.subckt $* ' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
 
+# the sign-off's cpu time, children included, goes to build/signoff_time.txt
+test: all
+	$(PYTHON) -m pytest -q tests
+	/usr/bin/time -f "%U %S %e" -o build/signoff_time.txt signoff run signoff/habra.toml
+
 clean:
 	rm -rf build
