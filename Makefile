@@ -1,4 +1,4 @@
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
@@ -25,3 +25,32 @@ test: all
 
 clean:
 	rm -rf build
+
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+STDCELL_LIB := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+SEQUENCER_PORTS := CLK EN MODE CNT3 CNT2 CNT1 CNT0 RST VALID VDD VSS
+SEQUENCER_SYNTH := read_slang rtl/sequencer.sv; synth -top sequencer -flatten
+SEQUENCER_SYNTH += ; dfflibmap -liberty $(STDCELL_LIB); abc -liberty $(STDCELL_LIB)
+SEQUENCER_SYNTH += ; hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean -purge
+SEQUENCER_SYNTH += ; tee -q -o build/sequencer/stat.txt stat -liberty $(STDCELL_LIB)
+SEQUENCER_SYNTH += ; write_json build/sequencer/sequencer_gates.json
+
+.PHONY: cosim gates
+
+all: cosim gates
+
+cosim: build/cosim/sequencer.so
+
+# vlnggen names its library after the first source ending in .v, which is ".so" for SystemVerilog sources
+build/cosim/sequencer.so: rtl/sequencer_cosim.sv rtl/sequencer.sv
+	@rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen $(addprefix ../../,$^) >vlnggen.log 2>&1
+	mv build/cosim/.so $@
+
+gates: build/sequencer/sequencer_gates.spice
+
+build/sequencer/sequencer_gates.spice: rtl/sequencer.sv scripts/gates_to_spice.py
+	@mkdir -p build/sequencer
+	yosys -q -l build/sequencer/yosys.log -p '$(SEQUENCER_SYNTH)'
+	$(PYTHON) scripts/gates_to_spice.py build/sequencer/sequencer_gates.json $(STDCELL)/spice/sg13g2_stdcell.spice $@ \
+		--top sequencer --name sequencer_gates --ports '$(SEQUENCER_PORTS)'
