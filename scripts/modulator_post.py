@@ -16,7 +16,7 @@ import tone  # noqa: E402
 REQUIRED = ("fs_hz", "first_edge_s", "cycles", "dropped", "tone_bin", "amplitude_v", "full_scale_v", "vdd")
 
 
-def read_record(path):
+def read_record(path, required=REQUIRED):
     if not os.path.isfile(path):
         raise tone.RecordError(f"{path} is missing")
     record = {}
@@ -32,13 +32,13 @@ def read_record(path):
                 record[key.strip()] = float(value)
             except ValueError:
                 raise tone.RecordError(f"{path}:{number}: {value.strip()!r} is not a number") from None
-    missing = [key for key in REQUIRED if key not in record]
+    missing = [key for key in required if key not in record]
     if missing:
         raise tone.RecordError(f"{path} lacks {', '.join(missing)}")
     return record
 
 
-def read_waveform(path):
+def read_table(path, columns):
     if not os.path.isfile(path):
         raise tone.RecordError(f"{path} is missing")
     try:
@@ -48,8 +48,13 @@ def read_waveform(path):
             table = np.loadtxt(path, ndmin=2)
     except (ValueError, UserWarning) as error:
         raise tone.RecordError(f"{path}: {error}") from None
-    if table.shape[0] < 2 or table.shape[1] != 2:
-        raise tone.RecordError(f"{path}: expected two columns (time, value), got shape {table.shape}")
+    if table.shape[0] < 2 or table.shape[1] != columns:
+        raise tone.RecordError(f"{path}: expected {columns} columns of two rows or more, got shape {table.shape}")
+    return table
+
+
+def read_waveform(path):
+    table = read_table(path, 2)
     return table[:, 0], table[:, 1]
 
 
