@@ -1,12 +1,17 @@
 * pins of the modulator as the plan's bench conditions give them
-* the including deck sets fs, ftone, phase_deg, ampl, mode_level, ten and cnt3..cnt0
+* the including deck sets fs, ftone, phase_deg, ampl, mode_level and cnt3..cnt0
 
 .include $ROOT/spice/resonator1.spice
 .include $ROOT/spice/resonator2.spice
 .include $ROOT/spice/modulator.spice
 
 .param tper={1/fs}
-.param tclk0={ten+0.5*tper}
+
+* the clock runs for three cycles before EN rises, as in the receiver, so the
+* sequencer's registers see their asynchronous clear; cycle 0 starts at tfirst
+.param tclk0={0.25*tper}
+.param ten={2.5*tper}
+.param tfirst={tclk0+3*tper}
 
 * supply and references, 10 Ohm to each reference pin
 vdd vdd 0 {vdd}
