@@ -56,7 +56,8 @@ xciap10 sumap W1AN cap_cmim w=7e-6 l=7e-6
 xciap11 sumap W1AN cap_cmim w=7e-6 l=7e-6
 
 * chopper-stabilised ota, its chopper turns at the start of this path's integration
-xotaa VDD VSS sumap suman W1AP W1AN VCM VBP1 VBN1 VBPC VBNC CB CBB P1 P1B P2 P2B ota
+* the cmfb shares its reference charge in the ota's P2 state, so each path gets its own hold phase there
+xotaa VDD VSS sumap suman W1AP W1AN VCM VBP1 VBN1 VBPC VBNC CB CBB P2 P2B P1 P1B ota
 
 * reset holds 0.25 V across ci1, summing nodes at VCMI and outputs at VCM
 xrsiap sumap VCMI RST VSS switch_n
@@ -125,6 +126,7 @@ xcibp10 sumbp W1BN cap_cmim w=7e-6 l=7e-6
 xcibp11 sumbp W1BN cap_cmim w=7e-6 l=7e-6
 
 * chopper-stabilised ota, its chopper turns at the start of this path's integration
+* the cmfb shares its reference charge in the ota's P2 state, so each path gets its own hold phase there
 xotab VDD VSS sumbp sumbn W1BP W1BN VCM VBP1 VBN1 VBPC VBNC CA CAB P1 P1B P2 P2B ota
 
 * reset holds 0.25 V across ci1, summing nodes at VCMI and outputs at VCM
