@@ -20,6 +20,24 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 **Numerical floor.** At reltol = 1e-4 the simulator allows about 55 uV of error on 0.55 V nodes, so sub-millivolt decisions and harmonics below about -90 dBc were artefacts. The comparator and sampler benches run at reltol = 1e-5.
 
+## OTA and bias
+
+**Wide single-finger devices.** In the kit's PSP model the drain current of a single finger falls above about 10 um of width (a 64 um finger carried less than a 16 um one). Every wide device now uses ng with at most about 10 um per finger.
+
+**Folding-node pole.** An NMOS cascode of L = 1 um put about 0.5 pF of gate capacitance on the folding node and left 55 degrees of phase margin. The cascode is now 0.5 um long and narrower.
+
+**Common-mode offset from plain diode replicas.** Diode-connected bias replicas sat at other drain voltages than the OTA's devices, which left 45 mV of output common-mode offset in stage 2. Cascoded replicas at the OTA's current densities bring it under 6 mV.
+
+**Common-mode loop probe.** The CMFB loop never leaves the OTA, so a probe at the outputs cannot break it. The stability bench breaks it at the cmfb node with the Norton form of a series probe and copies of the elements there, which matched a true internal break to 0.001 dB at three cases.
+
+**Slewing.** At 30 uA per cascode branch a 0.27 V step took 14.5 ns to settle to 1e-3 at slow_cold. Every current was raised by half at the same densities.
+
+**Input chopper pole.** The chopper's on-resistance against the input pair's gate capacitance cost about 8 degrees at slow_cold, so the chopper was widened to 6 um and the pair narrowed.
+
+**Slow cascode bias.** VBNC took 193 ns to settle from EN at 5 uA, beyond the 150 ns budget, so its branch now runs at 10 uA.
+
+**Stability bench convergence.** Behavioural servos and CMFB emulation in the bench made Newton fail away from typ, and gmin stepping took minutes per solve. Fixed 1 MH inductors with nodesets now give the floating nodes their dc paths, and every network node has one (a floating Cs2 top plate had stopped the operating point).
+
 ## Phase generator and DAC
 
 **Non-overlap too long.** With feedback taken from P1B and P2B through five loaded stages, the gap was 417 to 520 ps at typ. The non-overlap latch now takes its feedback from small inverters on P1 and P2, and the early buffer has a fast fall and a weak rise.
@@ -28,7 +46,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 **Race at the CLK falling edge.** The path-select latch could flip while the other path's gate was still open, with 6.5 ps of margin at fast_hot. The latch's NMOS stack now needs both the inverted clock and CKC high, which gives 145 ps.
 
-**Operating point lost at -40 C.** Internal nodes of stacked gates float, and gmin and source stepping fail. Every simulation now carries a shunt of 1e12 Ohm on each node (the rshunt option).
+**Operating point lost at -40 C.** Internal nodes of stacked gates float, and gmin and source stepping fail. Every simulation now carries a shunt of 1e10 Ohm on each node (the rshunt option), which leaks a held integrator with a time constant of milliseconds. The same failure reappeared in the whole modulator at typ with a shunt of 1e12 Ohm, at the isolated well of a sampler.
 
 **Integration drives overlapping the other path's early phase.** Driven from P2B, IA stayed on until 10 ps before the other path's early phase turned on. IA and IB now fall with the early phase.
 
