@@ -45,6 +45,13 @@ xres1 vdd 0 inp inn vcmi vcm xa1p xa1n xb1p xb1n p1 p1b p2 p2b p1e p2e
 xres2 vdd 0 w1ap w1an w1bp w1bn vcmi vcm xa2p xa2n xb2p xb2n p1 p1b p2 p2b p1e p2e
 + rst rstb vbp2 vbn2 vbpc vbnc w2ap w2an w2bp w2bn resonator2
 
+* gear integration: with mismatch samples the trapezoidal rule lost its timestep at the
+* sampler's isolated-well diodes (sample 1 at typ stopped at 272 ns)
+.options method=gear
+* a node shunt of 1e9 Ohm in place of the project's 1e10: sample 4 lost its operating
+* point at the same diodes; it leaks Ci1 with a time constant near 1 ms
+.options rshunt=1e9
+
 * comparator as the load on the second integrators
 xcomp vdd 0 w2ap w2an w2bp w2bn sel selb ckc q qb comparator
 

@@ -22,9 +22,9 @@ lcm cmfb vbp 1e6
 * and a current into x. Common mode: the cmfb loop never leaves the OTA, so it is
 * broken at its cmfb node with the Norton form of a series test voltage. A current
 * equal to the test voltage times the admittance of each element that reaches the
-* node (Csense1, Csense2, Mpcm) is driven across that element, copied from a
+* node (Csense1, Csense2, the Mpcm-Mncm gate) is driven across that element, copied from a
 * replica of the element in the bench. The replicas must follow the OTA sizes.
-.subckt probes yp yn xp xn cmfb csb vdd p2b
+.subckt probes yp yn xp xn cmfb csb vdd p2b p2
 vtp yp xp dc 0 ac 0
 vtn yn xn dc 0 ac 0
 itp 0 xp dc 0 ac 0
@@ -37,6 +37,7 @@ fcn cmfb yn vrc 1
 vrb sdc 0 dc 0.6
 vst sa sdc dc 0 ac 0
 xrs sa p2b sb vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xrsn sa p2 sb 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 vrs sb sdc 0
 fsw cmfb csb vrs 1
 ici 0 cmfb dc 0 ac 0
@@ -48,8 +49,8 @@ ibias 0 ib 10u
 rbias ib 0 10meg
 xbias vdd 0 ib vdd mode vbp1 vbn1 vbp2 vbn2 vbpc vbnc vcmi bias
 vsup vdd vdda 0
-xdut vdda 0 sp sn yp yn vcm vbp1 vbn1 vbpc vbnc 0 vdd p1 p1b p2 p2b ota
-xpr yp yn xp xn xdut.cmfb xdut.csb vdd p2b probes
+xdut vdda 0 sp sn yp yn vcm vbp1 vbn1 vbpc vbnc 0 vdd p1 p1b p2 p2b 0 vdd ota
+xpr yp yn xp xn xdut.cmfb xdut.csb vdd p2b p2 probes
 xdc sp sn yp yn vcmi vbp1 vcm xdut.cmfb dcpaths
 * starting guesses: without them the operating point needs gmin stepping away
 * from typ, which takes minutes on this many blocks
@@ -119,8 +120,8 @@ ibias 0 ib 10u
 rbias ib 0 10meg
 xbias vdd 0 ib vdd mode vbp1 vbn1 vbp2 vbn2 vbpc vbnc vcmi bias
 vsup vdd vdda 0
-xdut vdda 0 sp sn yp yn vcm vbp1 vbn1 vbpc vbnc 0 vdd p1 p1b p2 p2b ota
-xpr yp yn xp xn xdut.cmfb xdut.csb vdd p2b probes
+xdut vdda 0 sp sn yp yn vcm vbp1 vbn1 vbpc vbnc 0 vdd p1 p1b p2 p2b 0 vdd ota
+xpr yp yn xp xn xdut.cmfb xdut.csb vdd p2b p2 probes
 xdc sp sn yp yn vcmi vbp1 vcm xdut.cmfb dcpaths
 .nodeset v(ib)=0.4 v(vbp1)={vdd-0.45} v(vbn1)=0.3 v(vbp2)={vdd-0.41} v(vbn2)=0.27
 .nodeset v(vbpc)={vdd-0.62} v(vbnc)=0.54 v(vcmi)=0.3
@@ -211,8 +212,8 @@ ibias 0 ib 10u
 rbias ib 0 10meg
 xbias vdd 0 ib vdd mode vbp1 vbn1 vbp2 vbn2 vbpc vbnc vcmi bias
 vsup vdd vdda 0
-xdut vdda 0 sp sn yp yn vcm vbp2 vbn2 vbpc vbnc 0 vdd p1 p1b p2 p2b ota
-xpr yp yn xp xn xdut.cmfb xdut.csb vdd p2b probes
+xdut vdda 0 sp sn yp yn vcm vbp2 vbn2 vbpc vbnc 0 vdd p1 p1b p2 p2b 0 vdd ota
+xpr yp yn xp xn xdut.cmfb xdut.csb vdd p2b p2 probes
 xdc sp sn yp yn vcmi vbp2 vcm xdut.cmfb dcpaths
 .nodeset v(ib)=0.4 v(vbp1)={vdd-0.45} v(vbn1)=0.3 v(vbp2)={vdd-0.41} v(vbn2)=0.27
 .nodeset v(vbpc)={vdd-0.62} v(vbnc)=0.54 v(vcmi)=0.3
@@ -279,8 +280,8 @@ ibias 0 ib 10u
 rbias ib 0 10meg
 xbias vdd 0 ib vdd mode vbp1 vbn1 vbp2 vbn2 vbpc vbnc vcmi bias
 vsup vdd vdda 0
-xdut vdda 0 sp sn yp yn vcm vbp2 vbn2 vbpc vbnc 0 vdd p1 p1b p2 p2b ota
-xpr yp yn xp xn xdut.cmfb xdut.csb vdd p2b probes
+xdut vdda 0 sp sn yp yn vcm vbp2 vbn2 vbpc vbnc 0 vdd p1 p1b p2 p2b 0 vdd ota
+xpr yp yn xp xn xdut.cmfb xdut.csb vdd p2b p2 probes
 xdc sp sn yp yn vcmi vbp2 vcm xdut.cmfb dcpaths
 .nodeset v(ib)=0.4 v(vbp1)={vdd-0.45} v(vbn1)=0.3 v(vbp2)={vdd-0.41} v(vbn2)=0.27
 .nodeset v(vbpc)={vdd-0.62} v(vbnc)=0.54 v(vcmi)=0.3
@@ -346,7 +347,7 @@ xwon xn 0 cparasitic c=25f
 * open-loop gain with the outputs held at VCM +- vod/2 through 1 MH inductors
 .subckt olgain vdd vcm vcmi vbp vbn vbpc vbnc vod=0
 vsup vdd vdda 0
-xdut vdda 0 sp sn yp yn vcm vbp vbn vbpc vbnc 0 vdd vdd 0 0 vdd ota
+xdut vdda 0 sp sn yp yn vcm vbp vbn vbpc vbnc 0 vdd vdd 0 0 vdd 0 vdd ota
 vac acs 0 dc 0 ac 1
 esp sp vcmi vol='0.5*v(acs)'
 esn sn vcmi vol='-0.5*v(acs)'

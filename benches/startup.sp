@@ -73,12 +73,16 @@ foreach narrow 0 1
   foreach node cm1a cm1b cm2a cm2b
     meas tran atv avg v($node) from=$&t_valid to=$&at_valid
     meas tran fin avg v($node) from=$&end_start to=$&tstop
-    let worst_cm = max(worst_cm, abs(atv - fin)*1e3)
+    let err = abs(atv - fin)*1e3
+    echo "output common mode at valid, $node, narrow $narrow: $&err mV from final"
+    let worst_cm = max(worst_cm, err)
   end
   foreach node in1a in1b in2a in2b
     meas tran atv avg v($node) from=$&t_valid to=$&at_valid
     meas tran fin avg v($node) from=$&end_start to=$&tstop
-    let worst_in = max(worst_in, abs(atv - fin)*1e3)
+    let err = abs(atv - fin)*1e3
+    echo "input common mode at valid, $node, narrow $narrow: $&err mV from final"
+    let worst_in = max(worst_in, err)
   end
   foreach dev vmp1 vmn1 vmp2 vmn2
     meas tran atv avg i($dev) from=$&t_valid to=$&at_valid

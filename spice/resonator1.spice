@@ -57,7 +57,7 @@ xciap11 sumap W1AN cap_cmim w=7e-6 l=7e-6
 
 * chopper-stabilised ota, its chopper turns at the start of this path's integration
 * the cmfb shares its reference charge in the ota's P2 state, so each path gets its own hold phase there
-xotaa VDD VSS sumap suman W1AP W1AN VCM VBP1 VBN1 VBPC VBNC CB CBB P2 P2B P1 P1B ota
+xotaa VDD VSS sumap suman W1AP W1AN VCM VBP1 VBN1 VBPC VBNC CB CBB P2 P2B P1 P1B RST RSTB ota
 
 * reset holds 0.25 V across ci1, summing nodes at VCMI and outputs at VCM
 xrsiap sumap VCMI RST VSS switch_n
@@ -127,7 +127,7 @@ xcibp11 sumbp W1BN cap_cmim w=7e-6 l=7e-6
 
 * chopper-stabilised ota, its chopper turns at the start of this path's integration
 * the cmfb shares its reference charge in the ota's P2 state, so each path gets its own hold phase there
-xotab VDD VSS sumbp sumbn W1BP W1BN VCM VBP1 VBN1 VBPC VBNC CA CAB P1 P1B P2 P2B ota
+xotab VDD VSS sumbp sumbn W1BP W1BN VCM VBP1 VBN1 VBPC VBNC CA CAB P1 P1B P2 P2B RST RSTB ota
 
 * reset holds 0.25 V across ci1, summing nodes at VCMI and outputs at VCM
 xrsibp sumbp VCMI RST VSS switch_n

@@ -54,7 +54,7 @@ xciap7 sumap W2AN cap_cmim w=7e-6 l=7e-6
 
 * ota with its chopper held still
 * the cmfb shares its reference charge in the ota's P2 state, so each path gets its own hold phase there
-xotaa VDD VSS sumap suman W2AP W2AN VCM VBP2 VBN2 VBPC VBNC VSS VDD P2 P2B P1 P1B ota
+xotaa VDD VSS sumap suman W2AP W2AN VCM VBP2 VBN2 VBPC VBNC VSS VDD P2 P2B P1 P1B RST RSTB ota
 
 * reset holds 0.25 V across ci2, summing nodes at VCMI and outputs at VCM
 xrsiap sumap VCMI RST VSS switch_n
@@ -124,7 +124,7 @@ xcibp7 sumbp W2BN cap_cmim w=7e-6 l=7e-6
 
 * ota with its chopper held still
 * the cmfb shares its reference charge in the ota's P2 state, so each path gets its own hold phase there
-xotab VDD VSS sumbp sumbn W2BP W2BN VCM VBP2 VBN2 VBPC VBNC VSS VDD P1 P1B P2 P2B ota
+xotab VDD VSS sumbp sumbn W2BP W2BN VCM VBP2 VBN2 VBPC VBNC VSS VDD P1 P1B P2 P2B RST RSTB ota
 
 * reset holds 0.25 V across ci2, summing nodes at VCMI and outputs at VCM
 xrsibp sumbp VCMI RST VSS switch_n

@@ -21,6 +21,8 @@ C {ipin.sym} -400 -210 0 0 {name=p14 lab=P1}
 C {ipin.sym} -400 -180 0 0 {name=p15 lab=P1B}
 C {ipin.sym} -400 -150 0 0 {name=p16 lab=P2}
 C {ipin.sym} -400 -120 0 0 {name=p17 lab=P2B}
+C {ipin.sym} -400 -90 0 0 {name=p18 lab=RST}
+C {ipin.sym} -400 -60 0 0 {name=p19 lab=RSTB}
 T {input pair and cmfb tail} 0 -680 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=Mtail l=0.4u w=66u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -570 0 1 {name=l_Mtail_d lab=tail}
@@ -181,25 +183,25 @@ C {sg13g2_pr/cap_cmim.sym} 1800 -150 0 0 {name=Cref2 model=cap_cmim w=4e-6 l=4e-
 C {lab_pin.sym} 1800 -180 0 1 {name=l_Cref2_a lab=csn}
 C {lab_pin.sym} 1800 -120 0 1 {name=l_Cref2_b lab=csb}
 T {equal to Cref1} 1870 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 40 0 0 {name=Msout1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 40 0 0 {name=Msout1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 10 0 1 {name=l_Msout1_d lab=OUTP}
 C {lab_pin.sym} 1780 40 0 0 {name=l_Msout1_g lab=P2}
 C {lab_pin.sym} 1820 70 0 1 {name=l_Msout1_s lab=csp}
 C {lab_pin.sym} 1820 40 0 1 {name=l_Msout1_b lab=VSS}
-T {transmission gate over the output swing, carries common-mode charge only} 1870 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 190 0 0 {name=Mpout1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {transmission gate over the output swing, 2u/4u so Cref settles in P2 at mid-rail and slow_cold} 1870 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 190 0 0 {name=Mpout1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 220 0 1 {name=l_Mpout1_d lab=csp}
 C {lab_pin.sym} 1780 190 0 0 {name=l_Mpout1_g lab=P2B}
 C {lab_pin.sym} 1820 160 0 1 {name=l_Mpout1_s lab=OUTP}
 C {lab_pin.sym} 1820 190 0 1 {name=l_Mpout1_b lab=VDD}
 T {pmos half of the gate} 1870 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 340 0 0 {name=Msout2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 340 0 0 {name=Msout2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 310 0 1 {name=l_Msout2_d lab=OUTN}
 C {lab_pin.sym} 1780 340 0 0 {name=l_Msout2_g lab=P2}
 C {lab_pin.sym} 1820 370 0 1 {name=l_Msout2_s lab=csn}
 C {lab_pin.sym} 1820 340 0 1 {name=l_Msout2_b lab=VSS}
 T {equal to Msout1} 1870 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 490 0 0 {name=Mpout2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 490 0 0 {name=Mpout2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 520 0 1 {name=l_Mpout2_d lab=csn}
 C {lab_pin.sym} 1780 490 0 0 {name=l_Mpout2_g lab=P2B}
 C {lab_pin.sym} 1820 460 0 1 {name=l_Mpout2_s lab=OUTN}
@@ -210,7 +212,7 @@ C {lab_pin.sym} 1820 610 0 1 {name=l_Msref1_d lab=VCM}
 C {lab_pin.sym} 1780 640 0 0 {name=l_Msref1_g lab=P1}
 C {lab_pin.sym} 1820 670 0 1 {name=l_Msref1_s lab=csp}
 C {lab_pin.sym} 1820 640 0 1 {name=l_Msref1_b lab=VSS}
-T {weak at VCM and slow_cold, Cref still settles within P1} 1870 620 0 0 0.2 0.2 {}
+T {with its pmos partner a gate that pulls Cref to VCM from either side at slow_cold} 1870 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 790 0 0 {name=Msref2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 760 0 1 {name=l_Msref2_d lab=VCM}
 C {lab_pin.sym} 1780 790 0 0 {name=l_Msref2_g lab=P1}
@@ -222,7 +224,7 @@ C {lab_pin.sym} 1820 970 0 1 {name=l_Mpcm_d lab=csb}
 C {lab_pin.sym} 1780 940 0 0 {name=l_Mpcm_g lab=P2B}
 C {lab_pin.sym} 1820 910 0 1 {name=l_Mpcm_s lab=cmfb}
 C {lab_pin.sym} 1820 940 0 1 {name=l_Mpcm_b lab=VDD}
-T {pmos near VBP, 4u for a few ns with Cref at slow_cold} 1870 920 0 0 0.2 0.2 {}
+T {with its nmos partner, so csb settles near mid-rail at slow_cold} 1870 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1090 0 0 {name=Mpref l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 1120 0 1 {name=l_Mpref_d lab=csb}
 C {lab_pin.sym} 1780 1090 0 0 {name=l_Mpref_g lab=P1B}
@@ -230,3 +232,39 @@ C {lab_pin.sym} 1820 1060 0 1 {name=l_Mpref_s lab=VBP}
 C {lab_pin.sym} 1820 1090 0 1 {name=l_Mpref_b lab=VDD}
 T {equal to Mpcm} 1870 1070 0 0 0.2 0.2 {}
 T {Cref holds VCM - VBP while P1 is high and is shared with Csense while P2 is high, so the tail settles where the output common mode equals VCM.} 1800 1300 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 640 0 0 {name=Mpsref1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 610 0 1 {name=l_Mpsref1_d lab=csp}
+C {lab_pin.sym} 2180 640 0 0 {name=l_Mpsref1_g lab=P1B}
+C {lab_pin.sym} 2220 670 0 1 {name=l_Mpsref1_s lab=VCM}
+C {lab_pin.sym} 2220 640 0 1 {name=l_Mpsref1_b lab=VDD}
+T {pmos half of the VCM gate: an nmos alone left Cref 0.15 V high at slow_cold} 2270 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 790 0 0 {name=Mpsref2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 760 0 1 {name=l_Mpsref2_d lab=csn}
+C {lab_pin.sym} 2180 790 0 0 {name=l_Mpsref2_g lab=P1B}
+C {lab_pin.sym} 2220 820 0 1 {name=l_Mpsref2_s lab=VCM}
+C {lab_pin.sym} 2220 790 0 1 {name=l_Mpsref2_b lab=VDD}
+T {equal to Mpsref1} 2270 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 940 0 0 {name=Mncm l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 910 0 1 {name=l_Mncm_d lab=cmfb}
+C {lab_pin.sym} 2180 940 0 0 {name=l_Mncm_g lab=P2}
+C {lab_pin.sym} 2220 970 0 1 {name=l_Mncm_s lab=csb}
+C {lab_pin.sym} 2220 940 0 1 {name=l_Mncm_b lab=VSS}
+T {nmos half of the csb-cmfb gate, its overlap charge against Mpcm's} 2270 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1090 0 0 {name=Mnref l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 1060 0 1 {name=l_Mnref_d lab=VBP}
+C {lab_pin.sym} 2180 1090 0 0 {name=l_Mnref_g lab=P1}
+C {lab_pin.sym} 2220 1120 0 1 {name=l_Mnref_s lab=csb}
+C {lab_pin.sym} 2220 1090 0 1 {name=l_Mnref_b lab=VSS}
+T {equal to Mncm} 2270 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1240 0 0 {name=Mnrst l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 1210 0 1 {name=l_Mnrst_d lab=cmfb}
+C {lab_pin.sym} 2180 1240 0 0 {name=l_Mnrst_g lab=RST}
+C {lab_pin.sym} 2220 1270 0 1 {name=l_Mnrst_s lab=VBP}
+C {lab_pin.sym} 2220 1240 0 1 {name=l_Mnrst_b lab=VSS}
+T {reset holds the tail gate at VBP while the outputs sit at VCM, so Csense starts at its settled charge; 2u/4u for VBP of 0.55 V to 1 V} 2270 1220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1390 0 0 {name=Mprst l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 1360 0 1 {name=l_Mprst_d lab=VBP}
+C {lab_pin.sym} 2180 1390 0 0 {name=l_Mprst_g lab=RSTB}
+C {lab_pin.sym} 2220 1420 0 1 {name=l_Mprst_s lab=cmfb}
+C {lab_pin.sym} 2220 1390 0 1 {name=l_Mprst_b lab=VDD}
+T {pmos half of the reset gate} 2270 1370 0 0 0.2 0.2 {}

@@ -62,5 +62,11 @@ B 5 -82.5 77.5 -77.5 82.5 {name=P1 dir=in}
 B 5 -82.5 97.5 -77.5 102.5 {name=P1B dir=in}
 B 5 -82.5 117.5 -77.5 122.5 {name=P2 dir=in}
 B 5 -82.5 137.5 -77.5 142.5 {name=P2B dir=in}
+B 5 77.5 97.5 82.5 102.5 {name=RST dir=in}
+B 5 77.5 117.5 82.5 122.5 {name=RSTB dir=in}
+L 4 60 100 80 100 {}
+T {RST} 55 95 0 1 0.12 0.12 {}
+L 4 60 120 80 120 {}
+T {RSTB} 55 115 0 1 0.12 0.12 {}
 T {@symname} -55 -180 0 0 0.2 0.2 {}
 T {@name} -55 165 0 0 0.2 0.2 {}
