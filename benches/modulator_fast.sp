@@ -4,6 +4,11 @@ HABRA modulator in fast mode, -6 dBFS tone in bin 57 of 224
 .param cnt3=0 cnt2=0 cnt1={vdd} cnt0={vdd}
 .include $ROOT/benches/modulator_top.inc
 
+* junction gmin of 1e-10 S: with the CMFB reset gate a narrow run at fast_hot lost its
+* timestep at 0.57 ns at a diode of a sampler's isolated well, and a node shunt of 1e9
+* in its place lost the operating point at slow_cold
+.options gmin=1e-10
+
 .csparam fs_hz={fs}
 .csparam bin={tone_bin}
 .csparam first_edge={tfirst}

@@ -5,12 +5,6 @@
 .include $ROOT/spice/resonator2.spice
 .include $ROOT/spice/modulator.spice
 
-* a node shunt of 1e9 Ohm in place of the project's 1e10 for the whole modulator: with
-* the CMFB reset gate, transient operating points at fast_hot failed at 1e10 (start-up)
-* and a narrow run lost its timestep at 0.57 ns; it leaks Ci1 with a time constant near
-* 1 ms, which runs of a few microseconds do not see
-.options rshunt=1e9
-
 .param tper={1/fs}
 
 * the clock runs for three cycles before EN rises, as in the receiver, so the

@@ -4,6 +4,10 @@ HABRA start-up from enable in fast and narrow mode, CNT = 3
 .param cnt3=0 cnt2=0 cnt1={vdd} cnt0={vdd}
 .include $ROOT/benches/modulator_top.inc
 
+* a node shunt of 1e9 Ohm in place of the project's 1e10: with the CMFB reset gate the
+* transient operating point at fast_hot failed gmin and source stepping at 1e10
+.options rshunt=1e9
+
 * common mode of each ota's outputs and summing nodes
 bcm1a cm1a 0 v=(v(xdut.w1ap)+v(xdut.w1an))/2
 bcm1b cm1b 0 v=(v(xdut.w1bp)+v(xdut.w1bn))/2

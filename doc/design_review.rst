@@ -19,49 +19,49 @@ Findings
      - The chop sits ahead of the first OTA, so that OTA's offset is a DC input to each path's lowpass loop and returns at exactly fs/4. Offsets of 0.7 mV and -0.5 mV in the two paths take peak SNDR to 52.9 dB in fast mode and 57.8 dB in narrow mode, and corners without mismatch never show it.
      - Blocks both SNDR rows on silicon.
      - The stage 1 OTA is chopper-stabilised: its inputs and its folding-node connections swap at the start of each integration phase, so its offset reaches the output at DC and fs/2. The model takes each path's residual offset from a mismatch run.
-     - R1_RESULT
+     - Offset bench, ``signoff sim signoff/habra.toml offset --corner typ --samples 5`` (schematic, fast mode, 80 cycles, fixed seeds 1 to 5): residual offsets at the loop input of 0.10/-0.21, 0.35/-0.73, 0.23/0.83, -0.83/-0.97 and 0.01/0.83 mV (path A/path B), and fs/4 spurs of -70.8, -59.9, -59.3, -55.9 and -59.7 dBFS. The nominal run reads 0.000 mV in both paths. Chopping leaves about 0.5 to 0.9 mV of offset per path at one sigma, far over the OTA budget (spur under -70 dBFS at 3 sigma); the cause is not found yet and the miss is in the design notes. The SNDR rows will carry these offsets through the model (C1).
    * - R2
      - The planned CI took 235 to 320 core-minutes, over two hours on a 2-core machine.
      - Blocks landing.
      - Budgets of 10 core-minutes for a whole-modulator run and 200 for the whole sign-off. Benches save only the nodes their figures use, and planted faults aim at block benches.
-     - R2_RESULT
+     - .ci/run prints the sign-off's CPU time. The CI run before the common-mode changes below printed 227.4 core-minutes in 35.8 minutes, over the budget of 200; a whole-modulator run takes 19 to 24 core-minutes (signoff sim runs, one thread each), over the budget of 10. Both misses are in the design notes.
    * - R3
      - With a2 = 1/2 the second integrator reaches 0.95 V differential at -1 dBFS, beyond the OTA's swing.
      - Minor.
      - Ci2 is 8 units, a2 = 3/8 and c2 = 1/8, which scales w2 by 3/4 with the same bit stream.
-     - R3_RESULT
+     - The modulator benches print each path's peak integrator outputs over the measured window. signoff sim modulator_fast and modulator_narrow at each corner (schematic, -6 dBFS tone): w1 peaks from 0.375 to 0.422 V and w2 from 0.176 to 0.223 V differential (0.387 and 0.206 V in fast mode at typ), inside the OTA swing. Peaks at -1 dBFS are for the model bench.
    * - R4
      - A bias budget of 1% in 300 ns does not fit inside the 16 reset cycles (200 ns in fast mode).
      - Minor.
      - The bias block must settle to 1% in 150 ns at slow_cold.
-     - R4_RESULT
+     - Start-up bench, signoff sim startup at each corner (schematic), both modes: the worst bias monitor is 0.76% from its final value at reset release at slow_cold, which meets the block budget there, and 2.25%, 1.98% and 2.87% at typ, slow_hot and fast_hot. At VALID every corner reads 0.17% or less, inside the 1% of the valid_bias row.
    * - R5
      - With IBIAS left open in power-down, the bench's 10 uA source drives the pin into a junction or into VDD and the VDD current reads 10 uA wrong.
      - Blocks the power-down row.
      - In power-down an NMOS sinks IBIAS to VSS. The figure counts the current from VDD, VREFP, VREFN and VCM with the bench source left on.
-     - R5_RESULT
+     - Power-down bench, signoff sim powerdown at fast_hot (schematic), bias source left on: 2.99 uA, of which 1.82 uA from VDD and 1.18 uA from the references; IBIAS sits at 7 mV.
    * - R6
      - A rectangular window over 224 samples lets out-of-band noise leak into the tone bin. A perfect loop then reads -0.38 dB and two nearby circuits differ by 0.66 dB, against rows of 0.5 dB.
      - Can fail correct circuits on the function and agreement rows.
      - Periodic Hann window, tone power summed over bins k-1 to k+1 and normalised by the window's power, fast tone phase fixed.
-     - R6_RESULT
+     - tests/test_tone.py, run by ``make test``: coherent tones of known level read that level to 1e-3 dB at any phase, so a factor of 2 in the power normalisation (3 dB) fails them; a tone outside the main lobe is not counted; the error is checked as a magnitude with the levels in both orders, so a swapped sign fails; missing, short or garbled records and bit files fail.
    * - R7
      - In narrow mode the fast count (CNT = 3) raised VALID after 1.17 us.
      - Minor, fails the valid time after a mode change.
      - VALID follows 8 (CNT+1) cycles in fast mode and 4 (CNT+1) in narrow mode after reset, so CNT = 3 serves both.
-     - R7_RESULT
+     - Start-up bench with CNT = 3, signoff sim startup at each corner (schematic): VALID 0.622 us after EN in fast mode and 0.789 us in narrow mode at every corner, inside 1 us.
    * - R8
      - With the tone at fs/4 + BW/5, third-order products of the sampler and of slewing land outside the band and distortion never reaches the SNDR rows.
      - Hides a budget item.
      - The tone sits at fs/4 + BW/10 (20.125 MHz and 10.72 MHz). The ideal fast figure there is 55.4 dB, which leaves 1.4 dB for circuit losses.
-     - R8_RESULT
+     - Not run: the SNDR tone is the model bench's, and the model is not built (pending: model). The transistor benches keep their coherent tones (fast bin 57 of 224, narrow bin 56).
    * - C1
      - Both SNDR rows take nominal block parameters, so a part with 2 mV of residual offset per path (about -49 dBFS of fs/4 spur, fast SNDR near 45 dB) and a -60 dBc mirror image (narrow SNDR at most 60 dB) passes the SNDR and image rows.
      - Blocks both SNDR rows on silicon.
-     - C1_FIX
-     - C1_RESULT
+     - Both SNDR rows must take each path's residual offset, gain and timing from the fixed-seed mismatch run of the first stage and phase generator at each corner, and be computed with the worst sample. The model that will carry this rule is not built yet.
+     - Not built: the rule stands in the pending list under sndr_mismatch and waits for the model. The offset bench (R1) already gives each path's residual offset at typ.
    * - C2
      - A reset that shorts each integration capacitor leaves 0 V across it where 0.25 V belongs (VCM at the output, VCMI at the input). On release the OTA inputs sit near 0.55 V, which at 1.08 V leaves the PMOS pair and its tail 0.53 V instead of 0.78 V, and the error decays slowly through charge sharing with Cs1.
      - Can fail start-up at slow_cold.
-     - C2_FIX
-     - C2_RESULT
+     - The reset switches hold each integration capacitor's input plate at VCMI and its output plate at VCM, so 0.25 V stands across it at release. The capacitor is never shorted.
+     - Built as the fix says. The start-up bench prints the OTA input common mode at VALID against its final value; a project row holds it to 25 mV. signoff sim startup at each corner (schematic): 1.9, 8.1, 2.2 and 4.6 mV at typ, slow_cold, slow_hot and fast_hot. Reaching these took two CMFB fixes found by the same bench (see the design notes): before them slow_cold read 44.7 mV and fast_hot 31 mV.

@@ -18,7 +18,26 @@ HABRA is a fourth-order switched-capacitor bandpass sigma-delta modulator IP on 
 
 ## Results
 
-RESULTS_TABLE
+Figures from ngspice on the leaf-cell schematics with estimated wire loads (no extracted layout yet), each from a `signoff sim` run of its bench at the corner named, on the design as committed. The sign-off in CI runs every row again and prints its own figures. Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C), fast_hot (ff, 1.32 V, 85 C).
+
+| Row | Limit | typ | slow_cold | slow_hot | fast_hot | Run |
+|---|---|---|---|---|---|---|
+| function_fast_typ, function_fast: tone error, fast mode | 0.5 dB at typ, 1 dB | 0.237 | 0.049 | 0.074 | 0.406 | modulator_fast |
+| function_narrow_typ, function_narrow: tone error, narrow mode | 0.5 dB at typ, 1 dB | 0.603, missed (pending) | 0.145 | 0.131 | 0.176 | modulator_narrow |
+| power_fast | 7 mW at typ | 0.898 | 0.699 | 0.765 | 1.114 | modulator_fast |
+| power_narrow | 3 mW at typ | 0.491 | 0.382 | 0.422 | 0.617 | modulator_narrow |
+| ota_pm | 60 deg min | 71.1 | 66.8 | 72.6 | 71.0 | stability |
+| ota_cm_pm | 60 deg min | 89.0 | 84.5 | 88.3 | 88.9 | stability |
+| valid_time | 1 us | 0.789 | 0.789 | 0.789 | 0.789 | startup |
+| valid_cm | 10 mV | 2.71 | 4.01 | 2.80 | 1.54 | startup |
+| valid_bias | 1 % | 0.074 | 0.168 | 0.114 | 0.047 | startup |
+| valid_input_cm (project row) | 25 mV | 1.92 | 8.10 | 2.24 | 4.62 | startup |
+| powerdown | 5 uA at fast_hot | | | | 2.99 | powerdown |
+| headroom | 400 Ohm at slow_cold | | 109.7 | | | headroom |
+| sndr_fast, sndr_narrow, image, agreement_fast, agreement_narrow | | pending | | | | the model and the image bench are not built |
+| logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | pending | | | | the sequencer's own benches and flow are not built |
+
+Rows not yet met or not yet built are listed with their reasons in signoff/pending, which CI prints. The CPU time of the sign-off is printed by `.ci/run`; the last CI run on record, before the common-mode fixes, took 227.4 core-minutes in 35.8 minutes, over the plan's budget of 200 (design notes, Budgets not met).
 
 ## Set up and test
 
@@ -52,4 +71,4 @@ On a Debian machine with the tools listed below on PATH and the kit in $PDK_ROOT
 | scripts/ | measurement code |
 | tests/ | tests of the measurement code, with inputs in tests/cases |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
-| doc/ | datasheet, design review, design notes, plots |
+| doc/ | datasheet, design review, design notes, attempt records of missed rows, plots (made by scripts/plot_datasheet.py from signoff run folders) |

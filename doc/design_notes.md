@@ -38,6 +38,10 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 **Stability bench convergence.** Behavioural servos and CMFB emulation in the bench made Newton fail away from typ, and gmin stepping took minutes per solve. Fixed 1 MH inductors with nodesets now give the floating nodes their dc paths, and every network node has one (a floating Cs2 top plate had stopped the operating point).
 
+**Common-mode feedback switches at mid-rail.** At slow_cold (1.08 V, -40 C) the start-up bench read 47 mV of output common-mode error at VALID in fast mode, and the outputs sat 70 to 190 mV above VCM even while reset held them there (signoff sim startup at slow_cold, and a fast-mode copy of its deck with the common-mode nodes saved; schematic). An NMOS alone carried Cref's VCM charge and a PMOS alone its VBP charge; at 0.55 V each has only about 0.53 V of drive, so Cref was never pulled back to VCM from the output level and the CMFB recovered with a time constant of about 300 ns. Each of the three CMFB switches is now a transmission gate (2 um NMOS with 4 um PMOS). The copy of the deck then read the output common mode within about 5 mV of its final value from 250 ns after enable.
+
+**CMFB not precharged by reset.** With the gates above, narrow mode at fast_hot still read 7.5 mV of output and 31 mV of OTA input common-mode error at VALID (signoff sim startup at fast_hot, schematic). During reset the outputs sat at VCM while the tail gate was still settling from above VDD through Cref alone (about 0.83 of its error left per path cycle against the tail gate's capacitance), so Csense held the wrong charge at release and every output common mode fell by about 110 mV. A transmission gate now holds each OTA's cmfb node at VBP while RST is high, so Csense starts at VCM - VBP, the charge it settles to.
+
 ## Phase generator and DAC
 
 **Non-overlap too long.** With feedback taken from P1B and P2B through five loaded stages, the gap was 417 to 520 ps at typ. The non-overlap latch now takes its feedback from small inverters on P1 and P2, and the early buffer has a fast fall and a weak rise.
@@ -49,6 +53,28 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 **Operating point lost at -40 C.** Internal nodes of stacked gates float, and gmin and source stepping fail. Every simulation now carries a shunt of 1e10 Ohm on each node (the rshunt option), which leaks a held integrator with a time constant of milliseconds. The same failure reappeared in the whole modulator at typ with a shunt of 1e12 Ohm, at the isolated well of a sampler.
 
 **Integration drives overlapping the other path's early phase.** Driven from P2B, IA stayed on until 10 ps before the other path's early phase turned on. IA and IB now fall with the early phase.
+
+## Whole modulator
+
+**Narrow-mode tone error at typ.** modulator_narrow at typ reads 0.603 dB of tone error against the row's 0.5 dB (signoff sim at typ, schematic), after the CMFB reset gate; it read 0.213 dB before that change, which acts only while reset is high. The bit-true loop of the plan's equations reads under 0.03 dB with the same stimulus at any tone phase, so the error is the circuit's. It sits in the path that carries most of the tone (about two bits in 112 of its Hann-weighted mean). Not fixed: the cause is not found, and the row stands in the pending list with its attempt record. The same sensitivity shows in fast mode at fast_hot, which read 1.34 dB before the reset gate and 0.41 dB after it.
+
+## Benches
+
+**Operating point at fast_hot and in mismatch samples.** After the CMFB reset gate was added, the start-up bench's transient operating point at fast_hot failed gmin and source stepping, and a narrow-mode modulator run at fast_hot stopped with the timestep too small at 0.57 ns, ngspice naming a diode of a sampler's isolated well both times; two of five mismatch samples of the offset bench had stopped the same way before (one at the operating point, one at 222 ns, even with gear integration). A node shunt of 1e9 Ohm in place of the project's 1e10 let the start-up case and all five offset samples through, so those two benches set it in their decks; it leaks Ci1 with a time constant near 1 ms, which runs of a few microseconds do not see. In the modulator benches the same shunt cost the fast-mode operating point at slow_cold, so they keep 1e10 and set a junction gmin of 1e-10 S, which carried both the fast_hot and the slow_cold case past their failure points in test runs of their decks stopped after 100 s of computing; the full runs are the figures in the README. The power-down bench keeps the project's settings, because each shunt from a node near VDD adds to the measured current. The cause in the diode's model is not found.
+
+## Budgets not met
+
+These block and run budgets of the plan are missed by the first cut. None of them is a row of the specification; the rows they feed are listed with their figures in the README.
+
+**Run time.** A whole-modulator run takes 19 to 24 core-minutes (signoff sim of modulator_fast and modulator_narrow at each corner, one ngspice thread each, schematic), against 10. The last CI run before the common-mode changes printed 227.4 core-minutes for the whole sign-off, against 200. Each clock cycle costs many Newton iterations over every PSP device of the modulator. A reltol of 2e-3 cut the run by a third; gear integration and looser trtol and vntol gave no useful gain in trials. The benches already save only the nodes that their figures use.
+
+**OTA gain.** The stability bench reads 43.7 dB of differential gain at the centre and 39.6 dB at the edge of the swing at typ, and down to 41.3 dB and 33.9 dB at slow_hot (signoff sim stability at each corner, schematic), against 50 dB over +-0.25 V a side. The cascodes were kept short (0.3 um PMOS, 0.5 um NMOS) for the folding-node pole above, which limits the output resistance. The plan asks for about 40 dB for the narrow mode's oversampling ratio, so the function rows still pass; the model will carry the measured gain.
+
+**Chopped residual offset.** The offset bench reads 0.5 to 0.9 mV of residual offset per path at one sigma and fs/4 spurs from -70.8 to -55.9 dBFS over five mismatch samples at typ (signoff sim offset --samples 5, schematic), against a spur under -70 dBFS at 3 sigma. The cause is not found yet; candidates are charge injection of the input chopper switches into the input pair's gates and mismatch of the chopper at the folding nodes.
+
+**Comparator decision time.** A 1 mV decision takes 1.105 ns at slow_cold (signoff sim comparator at slow_cold, schematic), against 1 ns; the loop has the rest of the hold phase, so the function rows do not see it.
+
+**OTA noise.** No bench measures the OTA's input noise yet; the model bench will take its .noise density.
 
 ## Sequencer
 
