@@ -24,7 +24,7 @@ Findings
      - The planned CI took 235 to 320 core-minutes, over two hours on a 2-core machine.
      - Blocks landing.
      - Budgets of 10 core-minutes for a whole-modulator run and 200 for the whole sign-off. Benches save only the nodes their figures use, and planted faults aim at block benches.
-     - .ci/run prints the sign-off's CPU time. The CI run before the common-mode changes below printed 227.4 core-minutes in 35.8 minutes, over the budget of 200; a whole-modulator run takes 19 to 24 core-minutes (signoff sim runs, one thread each), over the budget of 10. Both misses are in the design notes.
+     - .ci/run prints the sign-off's CPU time. On a fresh clone of the design as it stands it printed 192.3 core-minutes in 29.9 minutes, inside the budget of 200 (an earlier CI run, before the common-mode fixes, printed 227.4). A whole-modulator run takes 19 to 24 core-minutes (signoff sim runs, one thread each), over the budget of 10; that miss is in the design notes.
    * - R3
      - With a2 = 1/2 the second integrator reaches 0.95 V differential at -1 dBFS, beyond the OTA's swing.
      - Minor.

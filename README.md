@@ -37,7 +37,7 @@ Figures from ngspice on the leaf-cell schematics with estimated wire loads (no e
 | sndr_fast, sndr_narrow, image, agreement_fast, agreement_narrow | | pending | | | | the model and the image bench are not built |
 | logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | pending | | | | the sequencer's own benches and flow are not built |
 
-Rows not yet met or not yet built are listed with their reasons in signoff/pending, which CI prints. The CPU time of the sign-off is printed by `.ci/run`; the last CI run on record, before the common-mode fixes, took 227.4 core-minutes in 35.8 minutes, over the plan's budget of 200 (design notes, Budgets not met).
+Rows not yet met or not yet built are listed with their reasons in signoff/pending, which CI prints. The CPU time of the sign-off is printed by `.ci/run`: `.ci/run` on a fresh clone of this design's commit (before this paragraph was updated) took 192.3 core-minutes in 29.9 minutes on 8 cores, inside the plan's budget of 200, and gave the same figures as the table. A single whole-modulator run is still over its budget of 10 core-minutes (design notes, Budgets not met).
 
 ## Set up and test
 

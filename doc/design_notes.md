@@ -66,7 +66,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 These block and run budgets of the plan are missed by the first cut. None of them is a row of the specification; the rows they feed are listed with their figures in the README.
 
-**Run time.** A whole-modulator run takes 19 to 24 core-minutes (signoff sim of modulator_fast and modulator_narrow at each corner, one ngspice thread each, schematic), against 10. The last CI run before the common-mode changes printed 227.4 core-minutes for the whole sign-off, against 200. Each clock cycle costs many Newton iterations over every PSP device of the modulator. A reltol of 2e-3 cut the run by a third; gear integration and looser trtol and vntol gave no useful gain in trials. The benches already save only the nodes that their figures use.
+**Run time.** A whole-modulator run takes 19 to 24 core-minutes (signoff sim of modulator_fast and modulator_narrow at each corner, one ngspice thread each, schematic), against 10. The whole sign-off came to 227.4 core-minutes in the CI run before the common-mode fixes and to 192.3 in .ci/run on a fresh clone afterwards, against 200, so it now fits with little margin. Each clock cycle costs many Newton iterations over every PSP device of the modulator. A reltol of 2e-3 cut the run by a third; gear integration and looser trtol and vntol gave no useful gain in trials. The benches already save only the nodes that their figures use.
 
 **OTA gain.** The stability bench reads 43.7 dB of differential gain at the centre and 39.6 dB at the edge of the swing at typ, and down to 41.3 dB and 33.9 dB at slow_hot (signoff sim stability at each corner, schematic), against 50 dB over +-0.25 V a side. The cascodes were kept short (0.3 um PMOS, 0.5 um NMOS) for the folding-node pole above, which limits the output resistance. The plan asks for about 40 dB for the narrow mode's oversampling ratio, so the function rows still pass; the model will carry the measured gain.
 
