@@ -9,3 +9,5 @@ Row: tone error of the whole modulator in narrow mode at typ, at most 0.5 dB (si
 | 3 | whole-modulator decks back to the project's shunt of 1e10 Ohm with a junction gmin of 1e-10 S (convergence at slow_cold and fast_hot) | signoff sim modulator_narrow at all four corners | 0.6031 dB at typ, missed; 0.13 to 0.60 dB over the corners |
 
 Analysis so far (numpy, the bit-true loop of the plan's equations with the bench's stimulus): the ideal loop reads under 0.03 dB at every tone phase from 0 to 180 degrees, with or without 1 mV of offset in either path, and started 18 cycles after EN as the circuit is. In run 3 the chop-demodulated bits give per-path Hann-weighted means of -0.131 and 0.451 against -0.131 and 0.488 in run 1, so the miss sits in the path carrying the larger share of the tone and amounts to about two bits in 112. Change 2 acts only while reset is high, yet moves the figure by 0.4 dB, so an error of the circuit that depends on its state at the start of the loop is suspected and not found yet.
+
+Shorter coherent windows of the same bit records (numpy on the saved bits, same tone-power code): run 3 reads 0.16 dB over cycles 32 to 224 but 1.08, 1.51 and 1.42 dB over the windows that start at cycles 64, 96 and 128 and end at 256, where run 1 reads 0.26, 0.22 and 0.12 dB. The miss therefore builds up late in the run rather than at the start, which points at a slow drift after the loop has settled; the benches do not save the nodes that would show it, and a diagnostic run that saves the integrator and common-mode nodes of both paths over the whole record is the next step.
