@@ -212,7 +212,7 @@ C {lab_pin.sym} 1820 610 0 1 {name=l_Msref1_d lab=VCM}
 C {lab_pin.sym} 1780 640 0 0 {name=l_Msref1_g lab=P1}
 C {lab_pin.sym} 1820 670 0 1 {name=l_Msref1_s lab=csp}
 C {lab_pin.sym} 1820 640 0 1 {name=l_Msref1_b lab=VSS}
-T {with its pmos partner a gate that pulls Cref to VCM from either side at slow_cold} 1870 620 0 0 0.2 0.2 {}
+T {2u with a 4u pmos partner: about 49 kOhm at 0.55 V at slow_cold (dc run of the kit's ss models), under 2 ns with Cref in a 12 ns phase} 1870 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 790 0 0 {name=Msref2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 760 0 1 {name=l_Msref2_d lab=VCM}
 C {lab_pin.sym} 1780 790 0 0 {name=l_Msref2_g lab=P1}
@@ -224,7 +224,7 @@ C {lab_pin.sym} 1820 970 0 1 {name=l_Mpcm_d lab=csb}
 C {lab_pin.sym} 1780 940 0 0 {name=l_Mpcm_g lab=P2B}
 C {lab_pin.sym} 1820 910 0 1 {name=l_Mpcm_s lab=cmfb}
 C {lab_pin.sym} 1820 940 0 1 {name=l_Mpcm_b lab=VDD}
-T {with its nmos partner, so csb settles near mid-rail at slow_cold} 1870 920 0 0 0.2 0.2 {}
+T {4u with a 2u nmos partner, the same gate as Msref1, so csb settles near mid-rail at slow_cold} 1870 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1090 0 0 {name=Mpref l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 1120 0 1 {name=l_Mpref_d lab=csb}
 C {lab_pin.sym} 1780 1090 0 0 {name=l_Mpref_g lab=P1B}
@@ -237,7 +237,7 @@ C {lab_pin.sym} 2220 610 0 1 {name=l_Mpsref1_d lab=csp}
 C {lab_pin.sym} 2180 640 0 0 {name=l_Mpsref1_g lab=P1B}
 C {lab_pin.sym} 2220 670 0 1 {name=l_Mpsref1_s lab=VCM}
 C {lab_pin.sym} 2220 640 0 1 {name=l_Mpsref1_b lab=VDD}
-T {pmos half of the VCM gate: an nmos alone left Cref 0.15 V high at slow_cold} 2270 620 0 0 0.2 0.2 {}
+T {pmos half of the VCM gate: an nmos alone could not pull Cref down from the output level to VCM at slow_cold} 2270 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 790 0 0 {name=Mpsref2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 760 0 1 {name=l_Mpsref2_d lab=csn}
 C {lab_pin.sym} 2180 790 0 0 {name=l_Mpsref2_g lab=P1B}
@@ -249,7 +249,7 @@ C {lab_pin.sym} 2220 910 0 1 {name=l_Mncm_d lab=cmfb}
 C {lab_pin.sym} 2180 940 0 0 {name=l_Mncm_g lab=P2}
 C {lab_pin.sym} 2220 970 0 1 {name=l_Mncm_s lab=csb}
 C {lab_pin.sym} 2220 940 0 1 {name=l_Mncm_b lab=VSS}
-T {nmos half of the csb-cmfb gate, its overlap charge against Mpcm's} 2270 920 0 0 0.2 0.2 {}
+T {nmos half of the csb-cmfb gate, 2u as in the other CMFB gates; its clock edge runs opposite to Mpcm's} 2270 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1090 0 0 {name=Mnref l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 1060 0 1 {name=l_Mnref_d lab=VBP}
 C {lab_pin.sym} 2180 1090 0 0 {name=l_Mnref_g lab=P1}

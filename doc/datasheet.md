@@ -73,8 +73,8 @@ Each figure comes from a `signoff sim` run of the named bench at the named corne
 
 ![Bit-stream spectra at typ](plots/spectrum_typ.png)
 
-The spectra are those of the 224 samples that the function rows judge (schematic, typ, run named above). A 224-sample record resolves the band in only a few bins, so these plots show the tone and the noise shaping, not the SNDR.
+The spectra are those of the 224 samples that the function rows judge (schematic, signoff sim modulator_fast and modulator_narrow at typ, the runs of the table above). A 224-sample record resolves the band in only a few bins, so these plots show the tone and the noise shaping, not the SNDR.
 
 ![Sampler on-resistance at slow_cold](plots/headroom_slow_cold.png)
 
-The sampler's on-resistance across VCM +- 0.4 V at slow_cold (schematic, headroom bench).
+The sampler's on-resistance across VCM +- 0.4 V at slow_cold (schematic, signoff sim headroom at slow_cold, the run of the table above).
