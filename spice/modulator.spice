@@ -11,7 +11,8 @@ xphase VDD VSS CLK EN RSTI VALIDI P1 P1B P1E P1EB P2 P2B P2E P2EB SEL SELB
 
 * loop
 xres1 VDD VSS INP INN VCMI VCM XA1P XA1N XB1P XB1N P1 P1B P2 P2B P1E P2E
-+ IA0 IA1 IB0 IB1 CA CAB CB CBB RST RSTB VBP1 VBN1 VBPC VBNC W1AP W1AN W1BP W1BN resonator1
++ IA0 IA1 IB0 IB1 CA CAB CB CBB RST RSTB VBP1 VBN1 VBPC VBNC W1AP W1AN W1BP W1BN
++ W1AP W1AN W1BP W1BN resonator1
 xres2 VDD VSS W1AP W1AN W1BP W1BN VCMI VCM XA2P XA2N XB2P XB2N P1 P1B P2 P2B P1E P2E
 + RST RSTB VBP2 VBN2 VBPC VBNC W2AP W2AN W2BP W2BN resonator2
 xcomp VDD VSS W2AP W2AN W2BP W2BN SEL SELB CKC Q QB comparator
