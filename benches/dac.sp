@@ -33,7 +33,7 @@ rd ds d 1k
 rdb dbs db 1k
 
 xpg vdd vss clk en rsti validi p1 p1b p1e p1eb p2 p2b p2e p2eb sel selb ca cab cb cbb
-+ ia0 ia1 ib0 ib1 ckc cko rst rstb valid phase_generator
++ ia0 ia1 ib0 ib1 ckc cko rst rstb valid chopa chopab chopb chopbb phase_generator
 
 xdut vdd vss vrefp vrefn d db sel selb ca cab cb cbb cko xa1p xa1n xa2p xa2n xb1p xb1n xb2p xb2n bs dac
 
@@ -103,6 +103,10 @@ xcselb selb vss cparasitic c=50f
 xcca ca vss cparasitic c=60f
 xccab cab vss cparasitic c=60f
 xccb cb vss cparasitic c=60f
+xccha chopa vss cparasitic c=90f
+xcchab chopab vss cparasitic c=90f
+xcchb chopb vss cparasitic c=90f
+xcchbb chopbb vss cparasitic c=90f
 xccbb cbb vss cparasitic c=60f
 xcckc ckc vss cparasitic c=80f
 xccko cko vss cparasitic c=50f

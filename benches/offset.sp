@@ -39,9 +39,9 @@ vval validi 0 0
 
 xbias vdd 0 ibias en mode vbp1 vbn1 vbp2 vbn2 vbpc vbnc vcmi bias
 xphase vdd 0 clk en rsti validi p1 p1b p1e p1eb p2 p2b p2e p2eb sel selb
-+ ca cab cb cbb ia0 ia1 ib0 ib1 ckc cko rst rstb valid phase_generator
++ ca cab cb cbb ia0 ia1 ib0 ib1 ckc cko rst rstb valid chopa chopab chopb chopbb phase_generator
 xres1 vdd 0 inp inn vcmi vcm xa1p xa1n xb1p xb1n p1 p1b p2 p2b p1e p2e
-+ ia0 ia1 ib0 ib1 ca cab cb cbb rst rstb vbp1 vbn1 vbpc vbnc w1ap w1an w1bp w1bn
++ ia0 ia1 ib0 ib1 chopa chopab chopb chopbb rst rstb vbp1 vbn1 vbpc vbnc w1ap w1an w1bp w1bn
 + w1ap w1an w1bp w1bn resonator1
 xres2 vdd 0 w1ap w1an w1bp w1bn vcmi vcm xa2p xa2n xb2p xb2n p1 p1b p2 p2b p1e p2e
 + rst rstb vbp2 vbn2 vbpc vbnc w2ap w2an w2bp w2bn resonator2

@@ -19,7 +19,7 @@ vval vals 0 pwl(0 0 60n 0 60.05n {vdd})
 rval vals validi 50
 
 xdut vdd vss clk en rsti validi p1 p1b p1e p1eb p2 p2b p2e p2eb sel selb ca cab cb cbb
-+ ia0 ia1 ib0 ib1 ckc cko rst rstb valid phase_generator
++ ia0 ia1 ib0 ib1 ckc cko rst rstb valid chopa chopab chopb chopbb phase_generator
 
 * phase loads: 12 transmission gates and 4 nmos switches per phase, cmfb and sampler controls, wire
 xtg1a cm cm p1 p1b vdd vss switch_tg
@@ -109,6 +109,12 @@ xccab cab vss cparasitic c=75f
 xccb cb vss cparasitic c=75f
 xccbb cbb vss cparasitic c=75f
 
+* first OTA choppers: six chopper gates of 4 to 8 um each and wire
+xccha chopa vss cparasitic c=90f
+xcchab chopab vss cparasitic c=90f
+xcchb chopb vss cparasitic c=90f
+xcchbb chopbb vss cparasitic c=90f
+
 * comparator and output register clocks, reset switches, valid pin
 xcckc ckc vss cparasitic c=80f
 xccko cko vss cparasitic c=60f
@@ -121,7 +127,7 @@ xcval valid vss cparasitic c=50f
 
 .control
 set num_threads=1
-save v(clk) v(p1) v(p2) v(p1e) v(p2e) v(p1b) v(ia0) v(ia1) v(ib0) v(ib1) v(sel) v(ca) v(cb) v(ckc) v(cko) v(rst) v(valid)
+save v(clk) v(p1) v(p2) v(p1e) v(p2e) v(p1b) v(ia0) v(ia1) v(ib0) v(ib1) v(sel) v(ca) v(cb) v(ckc) v(cko) v(rst) v(valid) v(chopa) v(chopb)
 save i(vdd) v(vdd)
 let tclk = 1/fs
 let tstop = 5e-9 + 10.8*tclk
@@ -176,6 +182,7 @@ let drive_edge = (e7 + e8 + abs(e7 - e8))/2
 let errors = 0
 let k = 0
 let ca_prev = 1
+let ca_last = 0
 while k < 8
   let tk = 5e-9 + (k + 0.5)*tclk
   meas tran s_p1 find v(p1) at=$&tk
@@ -187,6 +194,11 @@ while k < 8
   meas tran s_ia1 find v(ia1) at=$&tk
   meas tran s_ib0 find v(ib0) at=$&tk
   meas tran s_ib1 find v(ib1) at=$&tk
+  let tk_late = 5e-9 + (k + 0.9)*tclk
+  let tk_early = 5e-9 + (k + 0.25)*tclk
+  meas tran s_chopa find v(chopa) at=$&tk_late
+  meas tran s_chopb find v(chopb) at=$&tk_late
+  meas tran s_chopa_early find v(chopa) at=$&tk_early
   let even = (k - 2*floor(k/2)) eq 0
   let ca_exp = (floor(k/2) - 2*floor(k/4)) eq 1
   let b_p1 = s_p1 gt vh
@@ -201,7 +213,13 @@ while k < 8
   let bad = (b_p1 ne even) + (b_p2 eq even) + (b_sel ne even) + (b_ca ne ca_exp) + (b_cb ne ca_prev)
   let bad = bad + (b_ia0 ne ((1 - even)*(1 - ca_exp))) + (b_ia1 ne ((1 - even)*ca_exp))
   let bad = bad + (b_ib0 ne (even*(1 - ca_prev))) + (b_ib1 ne (even*ca_prev))
+* the first OTAs' choppers hold the latched chop from the middle of each hold phase on
+  let bad = bad + ((s_chopa gt vh) ne (1 - ca_exp)) + ((s_chopb gt vh) ne (1 - ca_prev))
+  if k > 0
+    let bad = bad + ((s_chopa_early gt vh) ne (1 - ca_last))
+  end
   let errors = errors + bad
+  let ca_last = ca_exp
   let ca_prev = ca_exp
   let k = k + 1
 end
@@ -233,6 +251,13 @@ let gap_a = tp1er - tiaf
 let gap_b = tp2er - tibf
 let drive_gap = (gap_a + gap_b - abs(gap_a - gap_b))/2
 
+* time from each chopper edge to the end of that path's hold, which the first OTA has to settle
+meas tran tchopa when v(chopa)=$&vh cross=1 td=$&t0
+meas tran tchopae when v(p1e)=$&vh fall=1 td=$&tchopa
+meas tran tchopb when v(chopb)=$&vh cross=1 td=$&t0
+meas tran tchopbe when v(p2e)=$&vh fall=1 td=$&tchopb
+let chop_settle = (tchopae - tchopa + tchopbe - tchopb - abs(tchopae - tchopa - tchopbe + tchopb))/2
+
 * power over four periods
 meas tran idd avg i(vdd) from=$&tpow to=$&t0
 let power = -idd*vsup
@@ -247,6 +272,7 @@ let drive_gap_ps = drive_gap*1e12
 let phase_edge_ps = phase_edge*1e12
 let drive_edge_ps = drive_edge*1e12
 let power_uw = power*1e6
+let chop_settle_ns = chop_settle*1e9
 echo "delay_a_ps = $&delay_a_ps"
 echo "delay_b_ps = $&delay_b_ps"
 echo "skew_ps = $&skew_ps"
@@ -256,6 +282,7 @@ echo "drive_gap_ps = $&drive_gap_ps"
 echo "phase_edge_ps = $&phase_edge_ps"
 echo "drive_edge_ps = $&drive_edge_ps"
 echo "power_uw = $&power_uw"
+echo "chop_settle_ns = $&chop_settle_ns"
 echo "sequence_errors = $&errors"
 .endc
 .end

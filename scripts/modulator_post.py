@@ -1,4 +1,5 @@
-"""Figures of a whole-modulator run: tone power of the bit stream against the applied tone.
+"""Figures of a whole-modulator run: tone power of the bit stream against the applied tone,
+and each path's share of the tone with the mirror image that their mismatch gives.
 
 Reads record.txt and bits.txt, which the modulator bench writes into its run folder.
 """
@@ -11,9 +12,10 @@ import warnings
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import paths  # noqa: E402
 import tone  # noqa: E402
 
-REQUIRED = ("fs_hz", "first_edge_s", "cycles", "dropped", "tone_bin", "amplitude_v", "full_scale_v", "vdd")
+REQUIRED = ("fs_hz", "first_edge_s", "cycles", "dropped", "tone_bin", "amplitude_v", "full_scale_v", "vdd", "path_a_parity")
 
 
 def read_record(path, required=REQUIRED):
@@ -73,13 +75,39 @@ def measure(folder):
     bits = tone.sample_bits(times, values, edges, 0.5 * period, record["vdd"])[dropped:]
 
     applied = 20.0 * np.log10(record["amplitude_v"] / record["full_scale_v"])
-    measured = tone.tone_power_dbfs(bits, int(record["tone_bin"]))
-    return {
+    tone_bin = int(record["tone_bin"])
+    measured = tone.tone_power_dbfs(bits, tone_bin)
+    figures = {
         "tone_dbfs": measured,
         "applied_dbfs": applied,
         "tone_error_db": tone.tone_error_db(measured, applied),
         "ones_fraction": float(np.mean(bits > 0)),
     }
+    figures.update(path_figures(bits, tone_bin, record["path_a_parity"]))
+    return figures
+
+
+def path_figures(bits, tone_bin, path_a_parity):
+    """Path figures named A and B, path A being the one that samples in P1."""
+    if path_a_parity not in (0.0, 1.0):
+        raise tone.RecordError(f"path_a_parity must be 0 or 1, got {path_a_parity}")
+    names = ("a", "b") if path_a_parity == 0.0 else ("b", "a")
+    if 4 * tone_bin == len(bits):
+        levels = paths.quarter_levels(bits, tone_bin)
+        return {f"path_{names[0]}_level": levels["path0_level"], f"path_{names[1]}_level": levels["path1_level"]}
+
+    figures = paths.image_figures(bits, tone_bin)
+    result = {}
+    for index, name in enumerate(names):
+        result[f"path_{name}_amplitude"] = figures[f"path{index}_amplitude"]
+        result[f"path_{name}_phase_deg"] = figures[f"path{index}_phase_deg"]
+    # mismatch of path b against path a
+    sign = 1.0 if path_a_parity == 0.0 else -1.0
+    ratio = result["path_b_amplitude"] / result["path_a_amplitude"]
+    result["gain_mismatch_pct"] = 100.0 * (ratio - 1.0)
+    result["phase_mismatch_deg"] = sign * figures["phase_mismatch_deg"]
+    result["image_rejection_db"] = figures["image_rejection_db"]
+    return result
 
 
 def main(argv=None):

@@ -7,11 +7,11 @@
 * bias and clocks
 xbias VDD VSS IBIAS EN MODE VBP1 VBN1 VBP2 VBN2 VBPC VBNC VCMI bias
 xphase VDD VSS CLK EN RSTI VALIDI P1 P1B P1E P1EB P2 P2B P2E P2EB SEL SELB
-+ CA CAB CB CBB IA0 IA1 IB0 IB1 CKC CKO RST RSTB VALID phase_generator
++ CA CAB CB CBB IA0 IA1 IB0 IB1 CKC CKO RST RSTB VALID CHOPA CHOPAB CHOPB CHOPBB phase_generator
 
 * loop
 xres1 VDD VSS INP INN VCMI VCM XA1P XA1N XB1P XB1N P1 P1B P2 P2B P1E P2E
-+ IA0 IA1 IB0 IB1 CA CAB CB CBB RST RSTB VBP1 VBN1 VBPC VBNC W1AP W1AN W1BP W1BN
++ IA0 IA1 IB0 IB1 CHOPA CHOPAB CHOPB CHOPBB RST RSTB VBP1 VBN1 VBPC VBNC W1AP W1AN W1BP W1BN
 + W1AP W1AN W1BP W1BN resonator1
 xres2 VDD VSS W1AP W1AN W1BP W1BN VCMI VCM XA2P XA2N XB2P XB2N P1 P1B P2 P2B P1E P2E
 + RST RSTB VBP2 VBN2 VBPC VBNC W2AP W2AN W2BP W2BN resonator2
@@ -48,6 +48,10 @@ xwca CA VSS cparasitic c=30f
 xwcab CAB VSS cparasitic c=30f
 xwcb CB VSS cparasitic c=30f
 xwcbb CBB VSS cparasitic c=30f
+xwcha CHOPA VSS cparasitic c=30f
+xwchab CHOPAB VSS cparasitic c=30f
+xwchb CHOPB VSS cparasitic c=30f
+xwchbb CHOPBB VSS cparasitic c=30f
 xwrst RST VSS cparasitic c=80f
 xwrstb RSTB VSS cparasitic c=60f
 xwxa1p XA1P VSS cparasitic c=20f

@@ -4,7 +4,7 @@
 * so a probe can break the loop there; the level above joins the two
 
 .subckt resonator1 VDD VSS INP INN VCMI VCM XA1P XA1N XB1P XB1N
-+ P1 P1B P2 P2B P1E P2E IA0 IA1 IB0 IB1 CA CAB CB CBB RST RSTB
++ P1 P1B P2 P2B P1E P2E IA0 IA1 IB0 IB1 CHOPA CHOPAB CHOPB CHOPBB RST RSTB
 + VBP1 VBN1 VBPC VBNC W1AP W1AN W1BP W1BN OTA1AP OTA1AN OTA1BP OTA1BN
 
 * path A
@@ -57,9 +57,9 @@ xciap09 sumap W1AN cap_cmim w=7e-6 l=7e-6
 xciap10 sumap W1AN cap_cmim w=7e-6 l=7e-6
 xciap11 sumap W1AN cap_cmim w=7e-6 l=7e-6
 
-* chopper-stabilised ota, its chopper turns at the start of this path's integration
+* chopper-stabilised ota, its chopper turns in the middle of this path's hold phase
 * the cmfb shares its reference charge in the ota's P2 state, so each path gets its own hold phase there
-xotaa VDD VSS sumap suman OTA1AP OTA1AN VCM VBP1 VBN1 VBPC VBNC CB CBB P2 P2B P1 P1B RST RSTB ota
+xotaa VDD VSS sumap suman OTA1AP OTA1AN VCM VBP1 VBN1 VBPC VBNC CHOPA CHOPAB P2 P2B P1 P1B RST RSTB ota
 
 * reset holds 0.25 V across ci1, summing nodes at VCMI and outputs at VCM
 xrsiap sumap VCMI RST VSS switch_n
@@ -127,9 +127,9 @@ xcibp09 sumbp W1BN cap_cmim w=7e-6 l=7e-6
 xcibp10 sumbp W1BN cap_cmim w=7e-6 l=7e-6
 xcibp11 sumbp W1BN cap_cmim w=7e-6 l=7e-6
 
-* chopper-stabilised ota, its chopper turns at the start of this path's integration
+* chopper-stabilised ota, its chopper turns in the middle of this path's hold phase
 * the cmfb shares its reference charge in the ota's P2 state, so each path gets its own hold phase there
-xotab VDD VSS sumbp sumbn OTA1BP OTA1BN VCM VBP1 VBN1 VBPC VBNC CA CAB P1 P1B P2 P2B RST RSTB ota
+xotab VDD VSS sumbp sumbn OTA1BP OTA1BN VCM VBP1 VBN1 VBPC VBNC CHOPB CHOPBB P1 P1B P2 P2B RST RSTB ota
 
 * reset holds 0.25 V across ci1, summing nodes at VCMI and outputs at VCM
 xrsibp sumbp VCMI RST VSS switch_n

@@ -125,7 +125,7 @@ def write_run(folder, record_text, bits_text):
 
 GOOD_RECORD = (
     "fs_hz = 80e6\nfirst_edge_s = 0\ncycles = 256\ndropped = 32\ntone_bin = 57\n"
-    "amplitude_v = 0.4\nfull_scale_v = 0.8\nvdd = 1.2\n"
+    "amplitude_v = 0.4\nfull_scale_v = 0.8\nvdd = 1.2\npath_a_parity = 0\n"
 )
 
 
@@ -142,6 +142,7 @@ def test_post_reads_a_good_run(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["tone_error_db"]) < 0.3
     assert float(printed["applied_dbfs"]) == pytest.approx(-6.0206, abs=1e-3)
+    assert float(printed["image_rejection_db"]) > 50
 
 
 def test_post_fails_on_a_missing_file(tmp_path):
@@ -152,6 +153,8 @@ def test_post_fails_on_a_missing_file(tmp_path):
 @pytest.mark.parametrize("record_text", [
     GOOD_RECORD.replace("tone_bin = 57\n", ""),
     GOOD_RECORD.replace("vdd = 1.2", "vdd = high"),
+    GOOD_RECORD.replace("path_a_parity = 0", "path_a_parity = 2"),
+    GOOD_RECORD.replace("path_a_parity = 0\n", ""),
     GOOD_RECORD + "garbage line\n",
     "",
 ])

@@ -40,6 +40,10 @@ L 4 80 160 100 160 {}
 L 4 80 180 100 180 {}
 L 4 80 200 100 200 {}
 L 4 80 220 100 220 {}
+L 4 -100 -100 -80 -100 {}
+L 4 -100 -80 -80 -80 {}
+L 4 -100 -60 -80 -60 {}
+L 4 -100 -40 -80 -40 {}
 B 5 -102.5 -222.5 -97.5 -217.5 {name=VDD dir=inout}
 B 5 -102.5 -202.5 -97.5 -197.5 {name=VSS dir=inout}
 B 5 -102.5 -182.5 -97.5 -177.5 {name=CLK dir=in}
@@ -69,6 +73,10 @@ B 5 97.5 157.5 102.5 162.5 {name=CKO dir=out}
 B 5 97.5 177.5 102.5 182.5 {name=RST dir=out}
 B 5 97.5 197.5 102.5 202.5 {name=RSTB dir=out}
 B 5 97.5 217.5 102.5 222.5 {name=VALID dir=out}
+B 5 -102.5 -102.5 -97.5 -97.5 {name=CHOPA dir=out}
+B 5 -102.5 -82.5 -97.5 -77.5 {name=CHOPAB dir=out}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=CHOPB dir=out}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=CHOPBB dir=out}
 T {VDD} -75 -225 0 0 0.12 0.12 {}
 T {VSS} -75 -205 0 0 0.12 0.12 {}
 T {CLK} -75 -185 0 0 0.12 0.12 {}
@@ -100,3 +108,7 @@ T {RSTB} 75 195 0 1 0.12 0.12 {}
 T {VALID} 75 215 0 1 0.12 0.12 {}
 T {@symname} -40 -260 0 0 0.2 0.2 {}
 T {@name} -40 245 0 0 0.2 0.2 {}
+T {CHOPA} -75 -105 0 0 0.12 0.12 {}
+T {CHOPAB} -75 -85 0 0 0.12 0.12 {}
+T {CHOPB} -75 -65 0 0 0.12 0.12 {}
+T {CHOPBB} -75 -45 0 0 0.12 0.12 {}

@@ -56,7 +56,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 ## Whole modulator
 
-**Narrow-mode tone error at typ.** modulator_narrow at typ reads 0.603 dB of tone error against the row's 0.5 dB (signoff sim at typ, schematic), after the CMFB reset gate; it read 0.213 dB before that change, which acts only while reset is high. The bit-true loop of the plan's equations reads under 0.03 dB with the same stimulus at any tone phase, so the error is the circuit's. It sits in the path that carries most of the tone (about two bits in 112 of its Hann-weighted mean). Not fixed: the cause is not found, and the row stands in the pending list with its attempt record. The same sensitivity shows in fast mode at fast_hot, which read 1.34 dB before the reset gate and 0.41 dB after it.
+**Path asymmetry from the first OTA's chopper.** modulator_fast at typ read a mirror image only 22.4 dB below the tone, with the odd path 5.8% below the even one and 8.0 degrees apart from it, and modulator_narrow read 0.603 dB of tone error, because at fs/4 the image falls on the tone (signoff sim of both at typ, schematic, before the fix). A diagnostic copy of the fast deck with the clock, chop, DAC and summing nodes saved was fitted cycle by cycle: stage 2 of both paths matched within 0.2% (a2 = 0.364, c2 x 0.8 V = 0.098), but each first integrator took a charge that depended on its chop state, 0.097 or 0.138 of the input step where 1/6 was meant, with the unchopped part of opposite sign in the two paths. Each first OTA's chopper turned about 400 ps into its integration phase, while the charge of Cs1 was still being dumped and the summing nodes stood up to 0.4 V apart, so the swapped input gates carried signal charge from one summing node to the other. Turning the chopper at the start of the hold phase instead moved the loss there: the OTA was still recovering from the Cs2 charge share when it swapped, and 13% of the input step was lost (image 65.9 dB, tone error 1.16 dB in a trial run). The phase generator now latches each path's chop at the CLK falling edge in the middle of that path's hold phase (outputs CHOPA, CHOPAB, CHOPB and CHOPBB, 6 ns before the hold ends at typ), when the summing nodes are settled and Cs2 has 6 ns left to settle its sample. A trial run of the fast deck with these latches read a1 = 0.164 for the input and 0.165 for the DAC in both paths, 0.13% and 0.09 degrees between the paths, an image 60.0 dB below the tone and 0.032 dB of tone error. The figures of the committed circuit are in the results table of the README.
 
 ## Benches
 
