@@ -54,6 +54,10 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 **Integration drives overlapping the other path's early phase.** Driven from P2B, IA stayed on until 10 ps before the other path's early phase turned on. IA and IB now fall with the early phase.
 
+**Non-overlap short at ff, 1.32 V, -40 C.** The crossed-corner run of the phase generator read 181.8 ps of non-overlap at ff with wcs passives, 1.32 V and -40 C, against at least 200 ps, while slow_cold read 443.5 ps against at most 500 ps (signoff sim of the phase_generator bench with a crossing configuration, schematic). Gate delay alone spans a factor of 2.4 over the corners, which leaves a window of only 10% for a gate-delay fix. A rppd of about 1.4 kOhm (0.5 um by 2.5 um) now sits between each feedback inverter and the gates of the non-overlap latch, so that its RC adds about 30 ps at every corner. The bench then reads 210.4 ps at fast_hot, 213.0 ps at ff, 1.32 V, -40 C and 477.1 ps at slow_cold, with a path skew of 1.0 to 2.2 ps.
+
+**Path skew of the chopper latches.** The two chopper latches added for the first OTAs load the comparator clock and its complement, and the path skew rose from about 0.1 ps to 1.0 to 2.2 ps over the corners (phase_generator bench, schematic). This stays inside the 5 ps budget and folds an image near -78 dBc at 20 MHz, so it was left.
+
 ## Whole modulator
 
 **Path asymmetry from the first OTA's chopper.** modulator_fast at typ read a mirror image only 22.4 dB below the tone, with the odd path 5.8% below the even one and 8.0 degrees apart from it, and modulator_narrow read 0.603 dB of tone error, because at fs/4 the image falls on the tone (signoff sim of both at typ, schematic, before the fix). A diagnostic copy of the fast deck with the clock, chop, DAC and summing nodes saved was fitted cycle by cycle: stage 2 of both paths matched within 0.2% (a2 = 0.364, c2 x 0.8 V = 0.098), but each first integrator took a charge that depended on its chop state, 0.097 or 0.138 of the input step where 1/6 was meant, with the unchopped part of opposite sign in the two paths. Each first OTA's chopper turned about 400 ps into its integration phase, while the charge of Cs1 was still being dumped and the summing nodes stood up to 0.4 V apart, so the swapped input gates carried signal charge from one summing node to the other. Turning the chopper at the start of the hold phase instead moved the loss there: the OTA was still recovering from the Cs2 charge share when it swapped, and 13% of the input step was lost (image 65.9 dB, tone error 1.16 dB in a trial run). The phase generator now latches each path's chop at the CLK falling edge in the middle of that path's hold phase (outputs CHOPA, CHOPAB, CHOPB and CHOPBB, 6 ns before the hold ends at typ), when the summing nodes are settled and Cs2 has 6 ns left to settle its sample. A trial run of the fast deck with these latches read a1 = 0.164 for the input and 0.165 for the DAC in both paths, 0.13% and 0.09 degrees between the paths, an image 60.0 dB below the tone and 0.032 dB of tone error. The figures of the committed circuit are in the results table of the README.
