@@ -68,38 +68,38 @@ C {lab_pin.sym} 20 1170 0 1 {name=l33 lab=TAIL}
 C {lab_pin.sym} -20 1200 0 0 {name=l34 lab=CK}
 C {lab_pin.sym} 20 1230 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 20 1200 0 1 {name=l36 lab=VSS}
-T {12u: as wide as each input device, so its drop stays small} 70 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M10 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {12u: its drop stays small against the pair} 70 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M10 l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=l37 lab=DP}
 C {lab_pin.sym} -20 900 0 0 {name=l38 lab=VP}
 C {lab_pin.sym} 20 930 0 1 {name=l39 lab=TAIL}
 C {lab_pin.sym} 20 900 0 1 {name=l40 lab=VSS}
-T {nmos pair: at 0.55 V and slow_cold it carries twice the current of a pmos pair; wider only adds drain load} 70 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 900 0 0 {name=M11 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4u/0.3u: see note on lengths; wider only loads VP and DP} 70 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 900 0 0 {name=M11 l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 870 0 1 {name=l41 lab=DN}
 C {lab_pin.sym} 580 900 0 0 {name=l42 lab=VN}
 C {lab_pin.sym} 620 930 0 1 {name=l43 lab=TAIL}
 C {lab_pin.sym} 620 900 0 1 {name=l44 lab=VSS}
 T {matched to M10} 670 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M12 l=0.3u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l45 lab=XP}
 C {lab_pin.sym} -20 600 0 0 {name=l46 lab=XN}
 C {lab_pin.sym} 20 630 0 1 {name=l47 lab=DP}
 C {lab_pin.sym} 20 600 0 1 {name=l48 lab=VSS}
-T {0.5u: light load on XP, regeneration is not the limit} 70 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.8u/0.3u: see note on lengths} 70 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M13 l=0.3u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 1 {name=l49 lab=XN}
 C {lab_pin.sym} 580 600 0 0 {name=l50 lab=XP}
 C {lab_pin.sym} 620 630 0 1 {name=l51 lab=DN}
 C {lab_pin.sym} 620 600 0 1 {name=l52 lab=VSS}
 T {matched to M12} 670 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=M14 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 1 {name=l53 lab=VDD}
 C {lab_pin.sym} 1180 600 0 0 {name=l54 lab=XN}
 C {lab_pin.sym} 1220 630 0 1 {name=l55 lab=XP}
 C {lab_pin.sym} 1220 600 0 1 {name=l56 lab=VDD}
-T {0.5u: as M12} 1270 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 600 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.8u: wider regenerates no faster} 1270 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 600 0 0 {name=M15 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 570 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} 1780 600 0 0 {name=l58 lab=XP}
 C {lab_pin.sym} 1820 630 0 1 {name=l59 lab=XN}
@@ -129,92 +129,119 @@ C {lab_pin.sym} 1780 1200 0 0 {name=l74 lab=CK}
 C {lab_pin.sym} 1820 1230 0 1 {name=l75 lab=DN}
 C {lab_pin.sym} 1820 1200 0 1 {name=l76 lab=VDD}
 T {matched to M18} 1870 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 0 0 0 {name=M20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 -30 0 1 {name=l77 lab=VDD}
-C {lab_pin.sym} 2580 0 0 0 {name=l78 lab=XP}
-C {lab_pin.sym} 2620 30 0 1 {name=l79 lab=LP}
-C {lab_pin.sym} 2620 0 0 1 {name=l80 lab=VDD}
-T {0.3u: see note on the latch} 2670 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=M21 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 -30 0 1 {name=l81 lab=VDD}
-C {lab_pin.sym} 2980 0 0 0 {name=l82 lab=LN}
-C {lab_pin.sym} 3020 30 0 1 {name=l83 lab=LP}
-C {lab_pin.sym} 3020 0 0 1 {name=l84 lab=VDD}
-T {0.3u: as M20} 3070 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 300 0 0 {name=M22 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 270 0 1 {name=l85 lab=LP}
-C {lab_pin.sym} 2580 300 0 0 {name=l86 lab=LN}
-C {lab_pin.sym} 2620 330 0 1 {name=l87 lab=SP}
-C {lab_pin.sym} 2620 300 0 1 {name=l88 lab=VSS}
-T {0.3u: as M20} 2670 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 600 0 0 {name=M23 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 570 0 1 {name=l89 lab=SP}
-C {lab_pin.sym} 2580 600 0 0 {name=l90 lab=XP}
-C {lab_pin.sym} 2620 630 0 1 {name=l91 lab=VSS}
-C {lab_pin.sym} 2620 600 0 1 {name=l92 lab=VSS}
-T {0.3u, at the foot so XP sees the same load in both states} 2670 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 0 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3620 -30 0 1 {name=l93 lab=VDD}
-C {lab_pin.sym} 3580 0 0 0 {name=l94 lab=XN}
-C {lab_pin.sym} 3620 30 0 1 {name=l95 lab=LN}
-C {lab_pin.sym} 3620 0 0 1 {name=l96 lab=VDD}
-T {matched to M20} 3670 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 0 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4020 -30 0 1 {name=l97 lab=VDD}
-C {lab_pin.sym} 3980 0 0 0 {name=l98 lab=LP}
-C {lab_pin.sym} 4020 30 0 1 {name=l99 lab=LN}
-C {lab_pin.sym} 4020 0 0 1 {name=l100 lab=VDD}
-T {matched to M21} 4070 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 300 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 270 0 1 {name=l101 lab=LN}
-C {lab_pin.sym} 3580 300 0 0 {name=l102 lab=LP}
-C {lab_pin.sym} 3620 330 0 1 {name=l103 lab=SN}
-C {lab_pin.sym} 3620 300 0 1 {name=l104 lab=VSS}
-T {matched to M22} 3670 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 600 0 0 {name=M27 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 570 0 1 {name=l105 lab=SN}
-C {lab_pin.sym} 3580 600 0 0 {name=l106 lab=XN}
-C {lab_pin.sym} 3620 630 0 1 {name=l107 lab=VSS}
-C {lab_pin.sym} 3620 600 0 1 {name=l108 lab=VSS}
-T {matched to M23} 3670 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1000 0 0 {name=M28 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 970 0 1 {name=l109 lab=VDD}
-C {lab_pin.sym} 2580 1000 0 0 {name=l110 lab=LN}
-C {lab_pin.sym} 2620 1030 0 1 {name=l111 lab=Q}
-C {lab_pin.sym} 2620 1000 0 1 {name=l112 lab=VDD}
-T {1u: 20 fF of DAC latch in about 0.1 ns at slow_cold; more would load LN} 2670 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1300 0 0 {name=M29 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 1270 0 1 {name=l113 lab=Q}
-C {lab_pin.sym} 2580 1300 0 0 {name=l114 lab=LN}
-C {lab_pin.sym} 2620 1330 0 1 {name=l115 lab=VSS}
-C {lab_pin.sym} 2620 1300 0 1 {name=l116 lab=VSS}
-T {0.5u: half the pmos, equal edges} 2670 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1000 0 0 {name=M30 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3620 970 0 1 {name=l117 lab=VDD}
-C {lab_pin.sym} 3580 1000 0 0 {name=l118 lab=LP}
-C {lab_pin.sym} 3620 1030 0 1 {name=l119 lab=QB}
-C {lab_pin.sym} 3620 1000 0 1 {name=l120 lab=VDD}
-T {matched to M28} 3670 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1300 0 0 {name=M31 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 1270 0 1 {name=l121 lab=QB}
-C {lab_pin.sym} 3580 1300 0 0 {name=l122 lab=LP}
-C {lab_pin.sym} 3620 1330 0 1 {name=l123 lab=VSS}
-C {lab_pin.sym} 3620 1300 0 1 {name=l124 lab=VSS}
-T {matched to M29} 3670 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=C1 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1570 0 1 {name=l125 lab=CK}
-C {lab_pin.sym} 0 1630 0 1 {name=l126 lab=VP}
-T {2u x 2u: see note on the lift} 70 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 1600 0 0 {name=C2 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 1570 0 1 {name=l127 lab=CK}
-C {lab_pin.sym} 600 1630 0 1 {name=l128 lab=VN}
+C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=C1 model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1570 0 1 {name=l77 lab=CK}
+C {lab_pin.sym} 0 1630 0 1 {name=l78 lab=VP}
+T {1.5u x 1.5u: see note on the lift} 70 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1600 0 0 {name=C2 model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 1570 0 1 {name=l79 lab=CK}
+C {lab_pin.sym} 600 1630 0 1 {name=l80 lab=VN}
 T {matched to C1} 670 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -600 0 0 {name=M32 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 -630 0 1 {name=l81 lab=VDD}
+C {lab_pin.sym} 2580 -600 0 0 {name=l82 lab=XP}
+C {lab_pin.sym} 2620 -570 0 1 {name=l83 lab=XPB}
+C {lab_pin.sym} 2620 -600 0 1 {name=l84 lab=VDD}
+T {0.6u over 0.3u: trips early as XP falls} 2670 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -300 0 0 {name=M33 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 -330 0 1 {name=l85 lab=XPB}
+C {lab_pin.sym} 2580 -300 0 0 {name=l86 lab=XP}
+C {lab_pin.sym} 2620 -270 0 1 {name=l87 lab=VSS}
+C {lab_pin.sym} 2620 -300 0 1 {name=l88 lab=VSS}
+T {0.3u: clears XPB in the reset half} 2670 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -600 0 0 {name=M34 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 -630 0 1 {name=l89 lab=VDD}
+C {lab_pin.sym} 3580 -600 0 0 {name=l90 lab=XN}
+C {lab_pin.sym} 3620 -570 0 1 {name=l91 lab=XNB}
+C {lab_pin.sym} 3620 -600 0 1 {name=l92 lab=VDD}
+T {matched to M32} 3670 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -300 0 0 {name=M35 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 -330 0 1 {name=l93 lab=XNB}
+C {lab_pin.sym} 3580 -300 0 0 {name=l94 lab=XN}
+C {lab_pin.sym} 3620 -270 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 3620 -300 0 1 {name=l96 lab=VSS}
+T {matched to M33} 3670 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 300 0 0 {name=M20 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 270 0 1 {name=l97 lab=LN}
+C {lab_pin.sym} 2580 300 0 0 {name=l98 lab=XPB}
+C {lab_pin.sym} 2620 330 0 1 {name=l99 lab=VSS}
+C {lab_pin.sym} 2620 300 0 1 {name=l100 lab=VSS}
+T {0.8u: pulls LN and Q in one stage each} 2670 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 300 0 0 {name=M21 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 270 0 1 {name=l101 lab=LN}
+C {lab_pin.sym} 2980 300 0 0 {name=l102 lab=LP}
+C {lab_pin.sym} 3020 330 0 1 {name=l103 lab=VSS}
+C {lab_pin.sym} 3020 300 0 1 {name=l104 lab=VSS}
+T {0.8u: as M20} 3070 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 0 0 0 {name=M22 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 -30 0 1 {name=l105 lab=SN}
+C {lab_pin.sym} 2580 0 0 0 {name=l106 lab=LP}
+C {lab_pin.sym} 2620 30 0 1 {name=l107 lab=LN}
+C {lab_pin.sym} 2620 0 0 1 {name=l108 lab=VDD}
+T {2u: series pair, second output within 0.15 ns} 2670 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=M23 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -30 0 1 {name=l109 lab=VDD}
+C {lab_pin.sym} 2980 0 0 0 {name=l110 lab=XPB}
+C {lab_pin.sym} 3020 30 0 1 {name=l111 lab=SN}
+C {lab_pin.sym} 3020 0 0 1 {name=l112 lab=VDD}
+T {2u: as M22} 3070 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 300 0 0 {name=M24 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 270 0 1 {name=l113 lab=LP}
+C {lab_pin.sym} 3580 300 0 0 {name=l114 lab=XNB}
+C {lab_pin.sym} 3620 330 0 1 {name=l115 lab=VSS}
+C {lab_pin.sym} 3620 300 0 1 {name=l116 lab=VSS}
+T {matched to M20} 3670 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 300 0 0 {name=M25 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 270 0 1 {name=l117 lab=LP}
+C {lab_pin.sym} 3980 300 0 0 {name=l118 lab=LN}
+C {lab_pin.sym} 4020 330 0 1 {name=l119 lab=VSS}
+C {lab_pin.sym} 4020 300 0 1 {name=l120 lab=VSS}
+T {matched to M21} 4070 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 0 0 0 {name=M26 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 -30 0 1 {name=l121 lab=SP}
+C {lab_pin.sym} 3580 0 0 0 {name=l122 lab=LN}
+C {lab_pin.sym} 3620 30 0 1 {name=l123 lab=LP}
+C {lab_pin.sym} 3620 0 0 1 {name=l124 lab=VDD}
+T {matched to M22} 3670 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 0 0 0 {name=M27 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 -30 0 1 {name=l125 lab=VDD}
+C {lab_pin.sym} 3980 0 0 0 {name=l126 lab=XNB}
+C {lab_pin.sym} 4020 30 0 1 {name=l127 lab=SP}
+C {lab_pin.sym} 4020 0 0 1 {name=l128 lab=VDD}
+T {matched to M23} 4070 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1000 0 0 {name=M28 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 970 0 1 {name=l129 lab=VDD}
+C {lab_pin.sym} 2580 1000 0 0 {name=l130 lab=LN}
+C {lab_pin.sym} 2620 1030 0 1 {name=l131 lab=Q}
+C {lab_pin.sym} 2620 1000 0 1 {name=l132 lab=VDD}
+T {2u: 20 fF of DAC code latch in about 0.1 ns at slow_cold} 2670 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1300 0 0 {name=M29 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 1270 0 1 {name=l133 lab=Q}
+C {lab_pin.sym} 2580 1300 0 0 {name=l134 lab=LN}
+C {lab_pin.sym} 2620 1330 0 1 {name=l135 lab=VSS}
+C {lab_pin.sym} 2620 1300 0 1 {name=l136 lab=VSS}
+T {1u: half the pmos, equal edges} 2670 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1000 0 0 {name=M30 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 970 0 1 {name=l137 lab=VDD}
+C {lab_pin.sym} 3580 1000 0 0 {name=l138 lab=LP}
+C {lab_pin.sym} 3620 1030 0 1 {name=l139 lab=QB}
+C {lab_pin.sym} 3620 1000 0 1 {name=l140 lab=VDD}
+T {matched to M28} 3670 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1300 0 0 {name=M31 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 1270 0 1 {name=l141 lab=QB}
+C {lab_pin.sym} 3580 1300 0 0 {name=l142 lab=LP}
+C {lab_pin.sym} 3620 1330 0 1 {name=l143 lab=VSS}
+C {lab_pin.sym} 3620 1300 0 1 {name=l144 lab=VSS}
+T {matched to M29} 3670 1290 0 0 0.2 0.2 {}
 T {path mux} 0 -450 0 0 0.25 0.25 {}
 T {strongarm} 0 450 0 0 0.25 0.25 {}
+T {x buffers} 2600 -750 0 0 0.25 0.25 {}
 T {sr latch} 2600 -150 0 0 0.25 0.25 {}
 T {output drivers} 2600 850 0 0 0.25 0.25 {}
-T {The latch devices are kept at 0.3u. A NAND input sees a pmos whose drain sits at the
-latch state, so a larger latch loads XP and XN unequally and flips 1 mV decisions at fast_hot.} 2600 1650 0 0 0.25 0.25 {}
-T {C1 and C2 lift VP and VN as CK rises. The edge of TAIL and the fall of DP and DN pull the
-gates down behind the mux, and at slow_cold the pair would then take 1.6 ns, not 1.1 ns,
-to decide 1 mV.} 0 1750 0 0 0.25 0.25 {}
+T {XP and XN drive only the inverters M32 to M35, which start every decision in the same state.
+A latch gate on XP directly sees a drain that sits at the last decision, which loads one side
+more than the other and gave the first cut decision errors at 0.2 mV (typ and fast_hot).} 2600 1650 0 0 0.25 0.25 {}
+T {The pair and the latch nmos are 0.3u long. Near threshold the kit's minimum length has a much
+higher threshold: at 0.55 V and slow_cold a 0.13u device carries 1.9 uA per um, a 0.3u device 10 uA.} 0 1750 0 0 0.25 0.25 {}
+T {C1 and C2 lift VP and VN as CK rises, against the pull of TAIL, DP and DN on the gates behind
+the mux. Without them a 1 mV decision at slow_cold takes about 0.1 ns longer.} 0 1850 0 0 0.25 0.25 {}
