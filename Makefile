@@ -26,6 +26,14 @@ test: all
 clean:
 	rm -rf build
 
+# block benches at crossed corners, outside the sign-off; results go to the design notes
+CROSSING_BENCHES := comparator sampler headroom phase_generator dac
+
+.PHONY: crossings
+
+crossings: xschem
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) -j 2
+
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 STDCELL_LIB := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 SEQUENCER_PORTS := CLK EN MODE CNT3 CNT2 CNT1 CNT0 RST VALID VDD VSS

@@ -12,9 +12,13 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 ## Comparator
 
-**NAND latch flipping 1 mV decisions.** Each NAND input drives a PMOS whose drain sits at the latch state, so the two StrongARM outputs saw unequal loads. Moving the input device to the foot of the stack cured typ, and minimum-size latch devices behind output inverters cured fast_hot.
+**NAND latch flipping 1 mV decisions.** Each NAND input drives a PMOS whose drain sits at the latch state, so the two StrongARM outputs saw unequal loads. Moving the input device to the foot of the stack cured typ, and minimum-size latch devices behind output inverters cured fast_hot. The margin was small, and the latch was later replaced (see the hysteresis entry below).
 
-**Slow decisions at slow_cold.** A 1 mV decision took 4.3 ns because the tail and drain edges pulled the input gates down by about 45 mV behind a mux of about 100 kOhm. A wider mux (6 um and 12 um), a 12 um input pair and two small capacitors from CK to the gates behind the mux bring it to 1.1 ns.
+**Slow decisions at slow_cold.** A 1 mV decision took 4.3 ns because the tail and drain edges pulled the input gates down by about 45 mV behind a mux of about 100 kOhm. A wider mux (6 um and 12 um), a 12 um input pair and two small capacitors from CK to the gates behind the mux brought it to 1.105 ns at slow_cold and 1.133 ns at ss with bcs passives, 1.08 V and -40 C (signoff sim comparator at slow_cold, and with benches/crossings.toml at ss_1v08_cold_bcs; schematic), still over the 1 ns budget.
+
+**Minimum-length devices near threshold.** The rest of the time went into the regeneration of XP and XN, which hang near mid-rail while every device of the StrongARM runs close to its threshold. In the kit's models the minimum length has a much higher threshold than a slightly longer device. At ss, -40 C, 0.55 V on the gate and 0.5 V on the drain, an NMOS of 0.13 um carries 1.9 uA per um of width and one of 0.3 um carries 10 uA (operating point of single devices in ngspice). The input pair is now 4 um by 0.3 um and the latch NMOS 0.8 um by 0.3 um, with 0.8 um latch PMOS and 2 um and 1 um output inverters for the 20 fF of DAC code latch. With the longer pair a larger lift gave no faster decision, so C1 and C2 shrank to 1.5 um by 1.5 um, the size tried with the smallest common-mode kick. A 1 mV decision now takes 0.829 ns at slow_cold and 0.822 ns at the bcs crossing above, and both outputs are past VDD/2 within 0.97 ns (same runs, after the change). At slow_cold the common-mode kick fell from 17.5 mV to 8.1 mV and its residual at the next integration from 45 uV to 5 uV. The differential kick at fast_hot rose from 2.9 mV to 7.0 mV and is down to 0.25 uV by the next integration (signoff sim comparator at each corner, schematic).
+
+**Latch hysteresis.** With the NAND latch on the X nodes, a copy of the comparator deck with its held inputs at +-0.2 mV gave five decision errors in seven firings at typ and at fast_hot, every decision coming out opposite to the one before (ngspice on the copied deck at each corner, first-cut schematic). The latch state loads XP and XN unequally, as in the NAND entry above, and with the faster core the same errors appeared at 1 mV at typ, fast_hot and ff with wcs passives, 1.08 V and 85 C. XP and XN now drive only a small inverter each (M32 to M35), which starts every decision in the same state, and the inverters drive a NOR latch. The copied deck then decided +-0.2 mV and +-0.05 mV without error at typ, fast_hot and slow_cold. A NAND latch behind the inverters needs a second inverter on each side to keep its inputs high in reset, which cost about 0.06 ns at the bcs crossing in the best sizing tried, so the plan's NAND latch became a NOR latch.
 
 **Memory without the drain precharge.** Removing the precharge of the input pair's drains left a memory that turned a 1 mV decision wrong after a -600 mV input. All four precharge devices stay.
 
@@ -62,6 +66,64 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 **Operating point at fast_hot and in mismatch samples.** After the CMFB reset gate was added, the start-up bench's transient operating point at fast_hot failed gmin and source stepping, and a narrow-mode modulator run at fast_hot stopped with the timestep too small at 0.57 ns, ngspice naming a diode of a sampler's isolated well both times; two of five mismatch samples of the offset bench had stopped the same way before (one at the operating point, one at 222 ns, even with gear integration). A node shunt of 1e9 Ohm in place of the project's 1e10 let the start-up case and all five offset samples through, so those two benches set it in their decks; it leaks Ci1 with a time constant near 1 ms, which runs of a few microseconds do not see. In the modulator benches the same shunt cost the fast-mode operating point at slow_cold, so they keep 1e10 and set a junction gmin of 1e-10 S, which carried both the fast_hot and the slow_cold case past their failure points in test runs of their decks stopped after 100 s of computing; the full runs are the figures in the README. The power-down bench keeps the project's settings, because each shunt from a node near VDD adds to the measured current. The cause in the diode's model is not found.
 
+## Crossed corners
+
+The locked corners move process, supply, temperature and passives together. The shortest bench of each leaf block was also run once at seven crossings of them, against the block budgets of the plan. `make crossings` runs them with benches/crossings.toml, which is outside signoff/, so CI does not run it. Every figure below comes from that command (signoff sim benches/crossings.toml comparator sampler headroom phase_generator dac -j 2) on the schematics of this branch.
+
+| Crossing | MOS | VDD | Temperature | Resistors, capacitors, HBT |
+|---|---|---|---|---|
+| ff_1v08_hot_wcs | ff | 1.08 V | 85 C | wcs |
+| ff_1v32_cold_wcs | ff | 1.32 V | -40 C | wcs |
+| ss_1v32_cold | ss | 1.32 V | -40 C | typical |
+| ss_1v08_cold_bcs | ss | 1.08 V | -40 C | bcs |
+| ss_1v08_hot_bcs | ss | 1.08 V | 85 C | bcs |
+| sf_1v08_cold | sf | 1.08 V | -40 C | typical |
+| fs_1v08_cold | fs | 1.08 V | -40 C | typical |
+
+| Bench | Crossing | Figures | Budget | Met |
+|---|---|---|---|---|
+| comparator | ff_1v08_hot_wcs | first output 0.431 ns, both 0.517 ns, 0 errors, kickback left 1.00 uV | 1 ns for 1 mV | yes |
+| comparator | ff_1v32_cold_wcs | first output 0.281 ns, both 0.338 ns, 0 errors, kickback left 0.90 uV | 1 ns for 1 mV | yes |
+| comparator | ss_1v32_cold | first output 0.473 ns, both 0.557 ns, 0 errors, kickback left 0.85 uV | 1 ns for 1 mV | yes |
+| comparator | ss_1v08_cold_bcs | first output 0.822 ns, both 0.963 ns, 0 errors, kickback left 7.55 uV | 1 ns for 1 mV | yes |
+| comparator | ss_1v08_hot_bcs | first output 0.727 ns, both 0.864 ns, 0 errors, kickback left 0.55 uV | 1 ns for 1 mV | yes |
+| comparator | sf_1v08_cold | first output 0.576 ns, both 0.690 ns, 0 errors, kickback left 1.05 uV | 1 ns for 1 mV | yes |
+| comparator | fs_1v08_cold | first output 0.559 ns, both 0.668 ns, 0 errors, kickback left 1.09 uV | 1 ns for 1 mV | yes |
+| sampler | ff_1v08_hot_wcs | third harmonic -93.6 dBc | below -67 dBc | yes |
+| sampler | ff_1v32_cold_wcs | third harmonic -97.0 dBc | below -67 dBc | yes |
+| sampler | ss_1v32_cold | third harmonic -105.4 dBc | below -67 dBc | yes |
+| sampler | ss_1v08_cold_bcs | third harmonic -90.1 dBc | below -67 dBc | yes |
+| sampler | ss_1v08_hot_bcs | third harmonic -90.9 dBc | below -67 dBc | yes |
+| sampler | sf_1v08_cold | third harmonic -89.1 dBc | below -67 dBc | yes |
+| sampler | fs_1v08_cold | third harmonic -94.0 dBc | below -67 dBc | yes |
+| headroom | ff_1v08_hot_wcs | Ron 109.9 Ohm, largest device voltage 1.26 V | 400 Ohm | yes |
+| headroom | ff_1v32_cold_wcs | Ron 69.0 Ohm, largest device voltage 1.45 V | 400 Ohm | yes |
+| headroom | ss_1v32_cold | Ron 73.0 Ohm, largest device voltage 1.48 V | 400 Ohm | yes |
+| headroom | ss_1v08_cold_bcs | Ron 116.3 Ohm, largest device voltage 1.36 V | 400 Ohm | yes |
+| headroom | ss_1v08_hot_bcs | Ron 131.2 Ohm, largest device voltage 1.30 V | 400 Ohm | yes |
+| headroom | sf_1v08_cold | Ron 106.6 Ohm, largest device voltage 1.36 V | 400 Ohm | yes |
+| headroom | fs_1v08_cold | Ron 98.4 Ohm, largest device voltage 1.31 V | 400 Ohm | yes |
+| phase_generator | ff_1v08_hot_wcs | non-overlap 277.8 ps, early lead 171.4 ps, skew -0.2 ps, 149 uW, 0 sequence errors | 200 to 500 ps, 100 ps, 5 ps, 0.4 mW | yes |
+| phase_generator | ff_1v32_cold_wcs | non-overlap 181.6 ps, early lead 115.5 ps, skew -0.2 ps, 223 uW, 0 sequence errors | 200 to 500 ps, 100 ps, 5 ps, 0.4 mW | **no**, non-overlap |
+| phase_generator | ss_1v32_cold | non-overlap 253.2 ps, early lead 161.6 ps, skew -0.2 ps, 207 uW, 0 sequence errors | 200 to 500 ps, 100 ps, 5 ps, 0.4 mW | yes |
+| phase_generator | ss_1v08_cold_bcs | non-overlap 424.0 ps, early lead 252.1 ps, skew -0.1 ps, 132 uW, 0 sequence errors | 200 to 500 ps, 100 ps, 5 ps, 0.4 mW | yes |
+| phase_generator | ss_1v08_hot_bcs | non-overlap 425.0 ps, early lead 257.5 ps, skew 0.0 ps, 131 uW, 0 sequence errors | 200 to 500 ps, 100 ps, 5 ps, 0.4 mW | yes |
+| phase_generator | sf_1v08_cold | non-overlap 325.7 ps, early lead 200.9 ps, skew -0.3 ps, 140 uW, 0 sequence errors | 200 to 500 ps, 100 ps, 5 ps, 0.4 mW | yes |
+| phase_generator | fs_1v08_cold | non-overlap 361.9 ps, early lead 214.1 ps, skew 0.0 ps, 139 uW, 0 sequence errors | 200 to 500 ps, 100 ps, 5 ps, 0.4 mW | yes |
+| dac | ff_1v08_hot_wcs | code valid 5.45 ns early, 0 code and 0 output errors | 1 ns | yes |
+| dac | ff_1v32_cold_wcs | code valid 5.34 ns early, 0 code and 0 output errors | 1 ns | yes |
+| dac | ss_1v32_cold | code valid 5.42 ns early, 0 code and 0 output errors | 1 ns | yes |
+| dac | ss_1v08_cold_bcs | code valid 5.55 ns early, 0 code and 0 output errors | 1 ns | yes |
+| dac | ss_1v08_hot_bcs | code valid 5.56 ns early, 0 code and 0 output errors | 1 ns | yes |
+| dac | sf_1v08_cold | code valid 5.47 ns early, 0 code and 0 output errors | 1 ns | yes |
+| dac | fs_1v08_cold | code valid 5.48 ns early, 0 code and 0 output errors | 1 ns | yes |
+
+The comparator rows were run after the changes in the comparator entries above. Before them the first cut took 1.133 ns at ss_1v08_cold_bcs and 0.69 ns at sf_1v08_cold (signoff sim benches/crossings.toml comparator at each, schematic). The plan states the sampler budgets at slow_cold and they are held here at every crossing. The comparator's kickback left is what remains on the inputs of path A when its next integration starts. The DAC bench drives the code latches from a source that switches 1 ns after each falling CLK edge, so its margin stands for any comparator inside its budget.
+
+**Non-overlap at ff, 1.32 V, -40 C.** The phase generator's non-overlap is 181.6 ps at ff_1v32_cold_wcs against at least 200 ps. Not fixed here: the phase generator is changed in other work, and this row goes with it.
+
+**Sampler device voltage at 1.32 V and -40 C.** The headroom bench reads up to 1.48 V across a pair of bootstrap device terminals at ss_1v32_cold and 1.45 V at ff_1v32_cold_wcs, above the 1.42 V recorded in the sampler entry above. No budget of the plan covers it, and the sampler is changed in other work.
+
 ## Budgets not met
 
 These block and run budgets of the plan are missed by the first cut. None of them is a row of the specification; the rows they feed are listed with their figures in the README.
@@ -71,8 +133,6 @@ These block and run budgets of the plan are missed by the first cut. None of the
 **OTA gain.** The stability bench reads 43.7 dB of differential gain at the centre and 39.6 dB at the edge of the swing at typ, and down to 41.3 dB and 33.9 dB at slow_hot (signoff sim stability at each corner, schematic), against 50 dB over +-0.25 V a side. The cascodes were kept short (0.3 um PMOS, 0.5 um NMOS) for the folding-node pole above, which limits the output resistance. The plan asks for about 40 dB for the narrow mode's oversampling ratio, so the function rows still pass; the model will carry the measured gain.
 
 **Chopped residual offset.** The offset bench reads 0.5 to 0.9 mV of residual offset per path at one sigma and fs/4 spurs from -70.8 to -55.9 dBFS over five mismatch samples at typ (signoff sim offset --samples 5, schematic), against a spur under -70 dBFS at 3 sigma. The cause is not found yet; candidates are charge injection of the input chopper switches into the input pair's gates and mismatch of the chopper at the folding nodes.
-
-**Comparator decision time.** A 1 mV decision takes 1.105 ns at slow_cold (signoff sim comparator at slow_cold, schematic), against 1 ns; the loop has the rest of the hold phase, so the function rows do not see it.
 
 **OTA noise.** No bench measures the OTA's input noise yet; the model bench will take its .noise density.
 
