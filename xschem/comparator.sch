@@ -241,7 +241,7 @@ T {output drivers} 2600 850 0 0 0.25 0.25 {}
 T {XP and XN drive only the inverters M32 to M35, which start every decision in the same state.
 A latch gate on XP directly sees a drain that sits at the last decision, which loads one side
 more than the other and gave the first cut decision errors at 0.2 mV (typ and fast_hot).} 2600 1650 0 0 0.25 0.25 {}
-T {The pair and the latch nmos are 0.3u long. Near threshold the kit's minimum length has a much
-higher threshold: at 0.55 V and slow_cold a 0.13u device carries 1.9 uA per um, a 0.3u device 10 uA.} 0 1750 0 0 0.25 0.25 {}
+T {The pair and the latch nmos are 0.3u long. With 0.55 V on the gate at slow_cold the kit's
+minimum length is far weaker: a 0.13u device carries 1.9 uA per um, a 0.3u device 10 uA.} 0 1750 0 0 0.25 0.25 {}
 T {C1 and C2 lift VP and VN as CK rises, against the pull of TAIL, DP and DN on the gates behind
 the mux. Without them a 1 mV decision at slow_cold takes about 0.1 ns longer.} 0 1850 0 0 0.25 0.25 {}
