@@ -16,7 +16,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 **Slow decisions at slow_cold.** A 1 mV decision took 4.3 ns because the tail and drain edges pulled the input gates down by about 45 mV behind a mux of about 100 kOhm. A wider mux (6 um and 12 um), a 12 um input pair and two small capacitors from CK to the gates behind the mux brought it to 1.105 ns at slow_cold and 1.133 ns at ss with bcs passives, 1.08 V and -40 C (signoff sim comparator at slow_cold, and with benches/crossings.toml at ss_1v08_cold_bcs; schematic), still over the 1 ns budget.
 
-**Minimum-length devices near threshold.** The rest of the time went into the regeneration of XP and XN, which hang near mid-rail while every device of the StrongARM runs close to its threshold. In the kit's models the minimum length has a much higher threshold than a slightly longer device. At ss, -40 C, 0.55 V on the gate and 0.5 V on the drain, an NMOS of 0.13 um carries 1.9 uA per um of width and one of 0.3 um carries 10 uA (operating point of single devices in ngspice). The input pair is now 4 um by 0.3 um and the latch NMOS 0.8 um by 0.3 um, with 0.8 um latch PMOS and 2 um and 1 um output inverters for the 20 fF of DAC code latch. With the longer pair a larger lift gave no faster decision, so C1 and C2 shrank to 1.5 um by 1.5 um, the size tried with the smallest common-mode kick. A 1 mV decision now takes 0.829 ns at slow_cold and 0.822 ns at the bcs crossing above, and both outputs are past VDD/2 within 0.97 ns (signoff sim comparator at slow_cold, and make crossings; schematic). At slow_cold the common-mode kick fell from 17.5 mV to 8.1 mV and its residual at the next integration from 45 uV to 5 uV. The differential kick at fast_hot rose from 2.9 mV to 7.0 mV and is down to 0.25 uV by the next integration (signoff sim comparator at each corner, schematic).
+**Minimum-length devices near threshold.** The rest of the time went into the regeneration of XP and XN, which hang near mid-rail while every device of the StrongARM runs close to its threshold. In the kit's models the minimum length has a much higher threshold than a slightly longer device. At ss, -40 C, 0.55 V on the gate and 0.5 V on the drain, an NMOS of 0.13 um carries 1.9 uA per um of width and one of 0.3 um carries 10 uA (operating point of single devices in ngspice). The input pair is now 4 um by 0.3 um and the latch NMOS 0.8 um by 0.3 um, with 0.8 um latch PMOS and 2 um and 1 um output inverters for the 20 fF of DAC code latch. With the longer pair a larger lift gave no faster decision, so C1 and C2 shrank to 1.5 um by 1.5 um, the size tried with the smallest common-mode kick. A 1 mV decision now takes 0.829 ns at slow_cold and 0.822 ns at the bcs crossing above, and both outputs are past VDD/2 within 0.97 ns (signoff sim comparator at slow_cold, and make crossings; schematic). At slow_cold the common-mode kick fell from 17.5 mV to 8.1 mV and its residual at the next integration from 45 uV to 5 uV. The differential kick at fast_hot rose from 2.9 mV to 7.0 mV and is down to 0.25 uV by the next integration (signoff sim comparator at each corner, schematic). In the whole modulator the fast-mode tone error at typ reads 0.148 dB and the power 0.898 mW with the new comparator (signoff sim modulator_fast at typ, schematic, with its post script run by hand from a local environment with scipy).
 
 **Latch hysteresis.** With the NAND latch on the X nodes, a copy of the comparator deck with its held inputs at +-0.2 mV gave five decision errors in seven firings at typ and at fast_hot, every decision coming out opposite to the one before (ngspice on the copied deck at each corner, first-cut schematic). The latch state loads XP and XN unequally, as in the NAND entry above, and with the faster core the same errors appeared at 1 mV at typ, fast_hot and ff with wcs passives, 1.08 V and 85 C (ngspice on copies of the comparator deck during sizing). XP and XN now drive only a small inverter each (M32 to M35), which starts every decision in the same state, and the inverters drive a NOR latch. The copied deck then decided +-0.2 mV and +-0.05 mV without error at typ, fast_hot and slow_cold. A NAND latch behind the inverters needs a second inverter on each side to keep its inputs high in reset, which cost about 0.06 ns at the bcs crossing in the best sizing tried, so the plan's NAND latch became a NOR latch.
 
