@@ -107,13 +107,13 @@ The locked corners move process, supply, temperature and passives together. The 
 | headroom | ss_1v08_hot_bcs | Ron 131.2 Ohm, largest device voltage 1.30 V | 400 Ohm | yes |
 | headroom | sf_1v08_cold | Ron 106.6 Ohm, largest device voltage 1.36 V | 400 Ohm | yes |
 | headroom | fs_1v08_cold | Ron 98.4 Ohm, largest device voltage 1.31 V | 400 Ohm | yes |
-| phase_generator | ff_1v08_hot_wcs | non-overlap 277.8 ps, early lead 171.4 ps, skew -0.2 ps, 149 uW, 0 sequence errors | 200 to 500 ps, 100 ps, 5 ps, 0.4 mW | yes |
-| phase_generator | ff_1v32_cold_wcs | non-overlap 181.6 ps, early lead 115.5 ps, skew -0.2 ps, 223 uW, 0 sequence errors | 200 to 500 ps, 100 ps, 5 ps, 0.4 mW | **no**, non-overlap |
-| phase_generator | ss_1v32_cold | non-overlap 253.2 ps, early lead 161.6 ps, skew -0.2 ps, 207 uW, 0 sequence errors | 200 to 500 ps, 100 ps, 5 ps, 0.4 mW | yes |
-| phase_generator | ss_1v08_cold_bcs | non-overlap 424.0 ps, early lead 252.1 ps, skew -0.1 ps, 132 uW, 0 sequence errors | 200 to 500 ps, 100 ps, 5 ps, 0.4 mW | yes |
-| phase_generator | ss_1v08_hot_bcs | non-overlap 425.0 ps, early lead 257.5 ps, skew 0.0 ps, 131 uW, 0 sequence errors | 200 to 500 ps, 100 ps, 5 ps, 0.4 mW | yes |
-| phase_generator | sf_1v08_cold | non-overlap 325.7 ps, early lead 200.9 ps, skew -0.3 ps, 140 uW, 0 sequence errors | 200 to 500 ps, 100 ps, 5 ps, 0.4 mW | yes |
-| phase_generator | fs_1v08_cold | non-overlap 361.9 ps, early lead 214.1 ps, skew 0.0 ps, 139 uW, 0 sequence errors | 200 to 500 ps, 100 ps, 5 ps, 0.4 mW | yes |
+| phase_generator | ff_1v08_hot_wcs | non-overlap 307.5 ps, early lead 171.4 ps, skew 1.3 ps, 161 uW, chopper edge 6.03 ns before the hold ends, 0 sequence errors | 200 to 500 ps, 100 ps, 5 ps, 0.4 mW | yes |
+| phase_generator | ff_1v32_cold_wcs | non-overlap 213.0 ps, early lead 115.2 ps, skew 1.0 ps, 242 uW, chopper edge 6.10 ns before the hold ends, 0 sequence errors | 200 to 500 ps, 100 ps, 5 ps, 0.4 mW | yes |
+| phase_generator | ss_1v32_cold | non-overlap 279.9 ps, early lead 161.7 ps, skew 1.2 ps, 223 uW, chopper edge 6.04 ns before the hold ends, 0 sequence errors | 200 to 500 ps, 100 ps, 5 ps, 0.4 mW | yes |
+| phase_generator | ss_1v08_cold_bcs | non-overlap 450.9 ps, early lead 252.3 ps, skew 2.0 ps, 142 uW, chopper edge 5.92 ns before the hold ends, 0 sequence errors | 200 to 500 ps, 100 ps, 5 ps, 0.4 mW | yes |
+| phase_generator | ss_1v08_hot_bcs | non-overlap 449.9 ps, early lead 257.5 ps, skew 2.1 ps, 142 uW, chopper edge 5.92 ns before the hold ends, 0 sequence errors | 200 to 500 ps, 100 ps, 5 ps, 0.4 mW | yes |
+| phase_generator | sf_1v08_cold | non-overlap 358.6 ps, early lead 200.9 ps, skew 1.4 ps, 151 uW, chopper edge 5.99 ns before the hold ends, 0 sequence errors | 200 to 500 ps, 100 ps, 5 ps, 0.4 mW | yes |
+| phase_generator | fs_1v08_cold | non-overlap 391.3 ps, early lead 214.1 ps, skew 1.9 ps, 151 uW, chopper edge 5.96 ns before the hold ends, 0 sequence errors | 200 to 500 ps, 100 ps, 5 ps, 0.4 mW | yes |
 | dac | ff_1v08_hot_wcs | code valid 5.45 ns early, 0 code and 0 output errors | 1 ns | yes |
 | dac | ff_1v32_cold_wcs | code valid 5.34 ns early, 0 code and 0 output errors | 1 ns | yes |
 | dac | ss_1v32_cold | code valid 5.42 ns early, 0 code and 0 output errors | 1 ns | yes |
@@ -124,7 +124,7 @@ The locked corners move process, supply, temperature and passives together. The 
 
 The comparator rows were run after the changes in the comparator entries above. Before them the first cut took 1.133 ns at ss_1v08_cold_bcs and 0.69 ns at sf_1v08_cold (signoff sim benches/crossings.toml comparator at each, schematic). The plan states the sampler budgets at slow_cold and they are held here at every crossing. The comparator's kickback left is what remains on the inputs of path A when its next integration starts. The DAC bench drives the code latches from a source that switches 1 ns after each falling CLK edge, so its margin stands for any comparator inside its budget.
 
-**Non-overlap at ff, 1.32 V, -40 C.** The phase generator's non-overlap is 181.6 ps at ff_1v32_cold_wcs against at least 200 ps. Not fixed here: the phase generator is changed in other work, and this row goes with it.
+**Non-overlap at ff, 1.32 V, -40 C.** The first run of this table read 181.6 ps of non-overlap at ff_1v32_cold_wcs against at least 200 ps. The phase generator entry on the non-overlap at this crossing gives the fix; the phase_generator rows above come from a rerun after it and after the chopper latches were added (signoff sim benches/crossings.toml phase_generator -j 2, schematic).
 
 **Sampler device voltage at 1.32 V and -40 C.** The headroom bench reads up to 1.48 V across a pair of bootstrap device terminals at ss_1v32_cold and 1.45 V at ff_1v32_cold_wcs, above the 1.42 V recorded in the sampler entry above. No budget of the plan covers it, and the sampler is changed in other work.
 
