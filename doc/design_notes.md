@@ -114,17 +114,17 @@ The locked corners move process, supply, temperature and passives together. The 
 | phase_generator | ss_1v08_hot_bcs | non-overlap 449.9 ps, early lead 257.5 ps, skew 2.1 ps, 142 uW, chopper edge 5.92 ns before the hold ends, 0 sequence errors | 200 to 500 ps, 100 ps, 5 ps, 0.4 mW | yes |
 | phase_generator | sf_1v08_cold | non-overlap 358.6 ps, early lead 200.9 ps, skew 1.4 ps, 151 uW, chopper edge 5.99 ns before the hold ends, 0 sequence errors | 200 to 500 ps, 100 ps, 5 ps, 0.4 mW | yes |
 | phase_generator | fs_1v08_cold | non-overlap 391.3 ps, early lead 214.1 ps, skew 1.9 ps, 151 uW, chopper edge 5.96 ns before the hold ends, 0 sequence errors | 200 to 500 ps, 100 ps, 5 ps, 0.4 mW | yes |
-| dac | ff_1v08_hot_wcs | code valid 5.45 ns early, 0 code and 0 output errors | 1 ns | yes |
-| dac | ff_1v32_cold_wcs | code valid 5.34 ns early, 0 code and 0 output errors | 1 ns | yes |
-| dac | ss_1v32_cold | code valid 5.42 ns early, 0 code and 0 output errors | 1 ns | yes |
-| dac | ss_1v08_cold_bcs | code valid 5.55 ns early, 0 code and 0 output errors | 1 ns | yes |
-| dac | ss_1v08_hot_bcs | code valid 5.56 ns early, 0 code and 0 output errors | 1 ns | yes |
-| dac | sf_1v08_cold | code valid 5.47 ns early, 0 code and 0 output errors | 1 ns | yes |
-| dac | fs_1v08_cold | code valid 5.48 ns early, 0 code and 0 output errors | 1 ns | yes |
+| dac | ff_1v08_hot_wcs | code valid 5.49 ns early, 0 code and 0 output errors | 1 ns | yes |
+| dac | ff_1v32_cold_wcs | code valid 5.37 ns early, 0 code and 0 output errors | 1 ns | yes |
+| dac | ss_1v32_cold | code valid 5.45 ns early, 0 code and 0 output errors | 1 ns | yes |
+| dac | ss_1v08_cold_bcs | code valid 5.58 ns early, 0 code and 0 output errors | 1 ns | yes |
+| dac | ss_1v08_hot_bcs | code valid 5.59 ns early, 0 code and 0 output errors | 1 ns | yes |
+| dac | sf_1v08_cold | code valid 5.51 ns early, 0 code and 0 output errors | 1 ns | yes |
+| dac | fs_1v08_cold | code valid 5.51 ns early, 0 code and 0 output errors | 1 ns | yes |
 
 The comparator rows were run after the changes in the comparator entries above. Before them the first cut took 1.133 ns at ss_1v08_cold_bcs and 0.69 ns at sf_1v08_cold (signoff sim benches/crossings.toml comparator at each, schematic). The plan states the sampler budgets at slow_cold and they are held here at every crossing. The comparator's kickback left is what remains on the inputs of path A when its next integration starts. The DAC bench drives the code latches from a source that switches 1 ns after each falling CLK edge, so its margin stands for any comparator inside its budget.
 
-**Non-overlap at ff, 1.32 V, -40 C.** The first run of this table read 181.6 ps of non-overlap at ff_1v32_cold_wcs against at least 200 ps. The phase generator entry on the non-overlap at this crossing gives the fix; the phase_generator rows above come from a rerun after it and after the chopper latches were added (signoff sim benches/crossings.toml phase_generator -j 2, schematic).
+**Non-overlap at ff, 1.32 V, -40 C.** The first run of this table read 181.6 ps of non-overlap at ff_1v32_cold_wcs against at least 200 ps. The phase generator entry on the non-overlap at this crossing gives the fix; the phase_generator and dac rows above come from a rerun after it and after the chopper latches were added (signoff sim benches/crossings.toml phase_generator -j 2, then dac -j 2, schematic).
 
 **Sampler device voltage at 1.32 V and -40 C.** The headroom bench reads up to 1.48 V across a pair of bootstrap device terminals at ss_1v32_cold and 1.45 V at ff_1v32_cold_wcs, above the 1.42 V recorded in the sampler entry above. No budget of the plan covers it, and the sampler is changed in other work.
 
