@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all xschem test clean
+.PHONY: all xschem test signoff clean
 
 all: xschem
 
@@ -18,10 +18,15 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* \|^\.subckt $* ' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
 
-# the sign-off's cpu time, children included, goes to build/signoff_time.txt
+# every configuration in signoff/ is run, and each process's cpu time goes to build/cpu_signoff.csv
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: all
 	$(PYTHON) -m pytest -q tests
-	/usr/bin/time -f "%U %S %e" -o build/signoff_time.txt signoff run signoff/habra.toml
+	$(PYTHON) scripts/cpu_monitor.py --out build/cpu_signoff.csv -- $(MAKE) --no-print-directory signoff
+
+signoff:
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build
