@@ -15,6 +15,12 @@ xmn2 mn2 xdut.vbn2 0 0 sg13_lv_nmos w=2u l=1u
 * in its place lost the operating point at slow_cold
 .options gmin=1e-10
 
+* klu and a charge tolerance of 1e-13 C for the truncation error: on a 27-cycle fast deck at typ
+* the default 1e-14 rejected 26% of the time points, and the pair cut the cpu time by 32%; a whole
+* fast run at typ gave the same figures within the scatter of the measurements (tone error 0.049
+* against 0.035 dB, image 54.5 against 54.9 dB) in half the time
+.options klu chgtol=1e-13
+
 .csparam fs_hz={fs}
 .csparam bin={tone_bin}
 .csparam amplitude={ampl}
