@@ -54,3 +54,24 @@ build/sequencer/sequencer_gates.spice: rtl/sequencer.sv scripts/gates_to_spice.p
 	yosys -q -l build/sequencer/yosys.log -p '$(SEQUENCER_SYNTH)'
 	$(PYTHON) scripts/gates_to_spice.py build/sequencer/sequencer_gates.json $(STDCELL)/spice/sg13g2_stdcell.spice $@ \
 		--top sequencer --name sequencer_gates --ports '$(SEQUENCER_PORTS)'
+
+# drawn first resonator
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+
+all: layout
+
+layout: build/layout/resonator1.gds build/layout/sampler.spice
+
+build/layout/resonator1.gds: layout/resonator1.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/resonator1.tcl >build/layout/magic.log 2>&1 </dev/null
+	@! grep -q 'Error parsing' build/layout/magic.log || { grep 'Error parsing' build/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@ (build/layout/magic.log)"; exit 1; }
+
+# the sign-off's schematic reader knows no isolbox, so LVS reads the sampler without it
+build/layout/sampler.spice: build/xschem/sampler.spice
+	@mkdir -p build/layout
+	sed '/ isolbox /d' $< >$@

@@ -67,16 +67,6 @@ xrsian suman VCMI RST VSS switch_n
 xrsoap W1AP VCM RST RSTB VDD VSS switch_tg
 xrsoan W1AN VCM RST RSTB VDD VSS switch_tg
 
-* wire loads
-xwtap topap VSS cparasitic c=8f
-xwbap botap VSS cparasitic c=6f
-xwsap sumap VSS cparasitic c=12f
-xwtan topan VSS cparasitic c=8f
-xwban botan VSS cparasitic c=6f
-xwsan suman VSS cparasitic c=12f
-xwoap W1AP VSS cparasitic c=25f
-xwoan W1AN VSS cparasitic c=25f
-
 * path B
 
 * input sampling, bottom plate opens first
@@ -137,18 +127,4 @@ xrsibn sumbn VCMI RST VSS switch_n
 xrsobp W1BP VCM RST RSTB VDD VSS switch_tg
 xrsobn W1BN VCM RST RSTB VDD VSS switch_tg
 
-* wire loads
-xwtbp topbp VSS cparasitic c=8f
-xwbbp botbp VSS cparasitic c=6f
-xwsbp sumbp VSS cparasitic c=12f
-xwtbn topbn VSS cparasitic c=8f
-xwbbn botbn VSS cparasitic c=6f
-xwsbn sumbn VSS cparasitic c=12f
-xwobp W1BP VSS cparasitic c=25f
-xwobn W1BN VSS cparasitic c=25f
-
-* input and vcmi lines run past all four samplers
-xwinp INP VSS cparasitic c=40f
-xwinn INN VSS cparasitic c=40f
-xwcmi VCMI VSS cparasitic c=40f
 .ends resonator1
