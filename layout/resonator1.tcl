@@ -506,26 +506,32 @@ proc build_array {cell pattern groups} {
         dict set spines $net [expr {$x + 0.1}]
         set x [expr {$x + 0.5}]
     }
+    set shield_left -0.5
+    set shield_right [expr {$x + 0.5}]
 
     # channels: bottom plates on the lower tracks, top plates on the upper ones,
-    # so that the TopMetal1 pads stay clear of the plates of the row below
+    # so that the TopMetal1 pads stay clear of the plates of the row below; a
+    # VSS track between every two keeps the paths and sides from coupling
     set plans {}
     foreach line $pattern {
-        set terminals {}
+        set tracks {}
+        set y 0.45
         foreach kind {bottom top} {
-            set j 1
+            set nets {}
             foreach code $line {
-                lassign [dict get $groups $code] top bottom
-                set cx [expr {$x0 + 4.1 + $j * $pitch}]
-                foreach terminal [cap_terminals 7 $cx 0 $top $bottom] {
-                    if {[lindex $terminal 3] eq [expr {$kind eq "bottom" ? "m5" : "m6"}]} {
-                        lappend terminals $terminal
-                    }
+                set net [lindex [dict get $groups $code] [expr {$kind eq "bottom" ? 1 : 0}]]
+                if {$net ni $nets} {lappend nets $net}
+            }
+            foreach net $nets {
+                if {[llength $tracks]} {
+                    lappend tracks [list down VSS [expr {$y + 0.1}] 0.2]
+                    set y [expr {$y + 0.85}]
                 }
-                incr j
+                lappend tracks [list down $net [expr {$y + 0.1}] 0.2]
+                set y [expr {$y + 0.85}]
             }
         }
-        lappend plans [channel_plan {} $terminals]
+        lappend plans [dict create tracks $tracks height [expr {$y + 0.2}]]
     }
 
     load $cell
@@ -608,15 +614,26 @@ proc build_array {cell pattern groups} {
         foreach track [dict get [lindex $plans $r] tracks] {
             lassign $track group net ty width
             set ty [expr {[lindex $channel_y $r] + $ty}]
-            set xs [dict get $reach "$r $net"]
-            set sx [dict get $spines $net]
-            lappend xs $sx
+            if {$net eq "VSS"} {
+                set xs [list $shield_left $shield_right]
+                cut_square via3 $shield_left $ty 0.1
+                cut_square via3 $shield_right $ty 0.1
+            } else {
+                set xs [dict get $reach "$r $net"]
+                set sx [dict get $spines $net]
+                lappend xs $sx
+                cut_square via3 $sx $ty 0.1
+            }
             rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$ty - 0.1}] \
                 [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$ty + 0.1}]
-            cut_square via3 $sx $ty 0.1
             if {![dict exists $tops $net] || [dict get $tops $net] < $ty} {dict set tops $net $ty}
         }
     }
+    dict set spines VSS_shield_left $shield_left
+    dict set spines VSS_shield_right $shield_right
+    dict set tops VSS_shield_left [dict get $tops VSS]
+    dict set tops VSS_shield_right [dict get $tops VSS]
+    dict unset tops VSS
     dict for {net sx} $spines {
         rect metal4 [expr {$sx - 0.1}] 0 [expr {$sx + 0.1}] [expr {[dict get $tops $net] + 0.25}]
         dict set pins $net $sx
@@ -700,7 +717,7 @@ set switch_caps {
 
 # pins on top go to the capacitor array, those at the bottom to the OTA; the
 # summing nodes sit between quiet spines
-set switch_ports {VDD VSS VCMI SP SN VCM INP INN XP XN PS PSB PI PIB PE C0 C1 RST RSTB WP WN TP TN BP BN}
+set switch_ports {VDD SP VSS SN VCM VCMI INP INN XP XN PS PSB PI PIB PE C0 C1 RST RSTB WP WN TP TN BP BN}
 set switch_bottom {VDD VSS SP SN VCM PS PSB PI PIB RST RSTB}
 set switches [build_block switches $devices $switch_rows $switch_caps $switch_ports $switch_bottom]
 
@@ -762,7 +779,8 @@ set ota_rows {
     {{nwell VDD {cp1 cht1 cht3 pout1 psref1 pcm prst pref psref2 pout2 cht4 cht2 cp2}}}
 }
 
-set ota_ports {VDD VSS INP INN OUTP OUTN VCM VBP VBN VBPC VBNC CH CHB P1 P1B P2 P2B RST RSTB}
+# each input's spine runs between quiet ones
+set ota_ports {VDD INP VSS INN VCM OUTP OUTN VBP VBN VBPC VBNC CH CHB P1 P1B P2 P2B RST RSTB}
 
 set caps {}
 foreach {name size top bottom row x} $ota_caps {lappend caps [list $name $size $top $bottom $row $x]}
@@ -829,11 +847,13 @@ set ota_a {INP sumap INN suman OUTP OTA1AP OUTN OTA1AN VBP VBP1 VBN VBN1
 set ota_b {INP sumbp INN sumbn OUTP OTA1BP OUTN OTA1BN VBP VBP1 VBN VBN1
     CH CA CHB CAB P1 P1 P1B P1B P2 P2 P2B P2B}
 
-set lower_order {VSS VDD VCM RST RSTB P1 P1B P2 P2B sumap suman sumbp sumbn
+# tracks of the channels from the bottom; path A's nets stay left of the centre
+# and path B's right of it, so a summing node's neighbours are quiet nets
+set lower_order {VSS sumap sumbp VDD suman sumbn VCM RST RSTB P1 P1B P2 P2B
     OTA1AP OTA1AN OTA1BP OTA1BN VBP1 VBN1 VBPC VBNC CA CAB CB CBB}
-set upper_order {VSS VDD VCM VCMI INP INN P1 P1B P2 P2B P1E P2E RST RSTB IA0 IA1 IB0 IB1
-    XA1P XA1N XB1P XB1N W1AP W1AN W1BP W1BN topap topan topbp topbn botap botan botbp botbn
-    sumap suman sumbp sumbn}
+set upper_order {VSS sumap sumbp VDD suman sumbn VCM VCMI INP INN P1 P1B P2 P2B P1E P2E
+    RST RSTB IA0 IA1 IB0 IB1 XA1P XA1N XB1P XB1N W1AP W1AN W1BP W1BN topap topan topbp topbn
+    botap botan botbp botbn}
 set ports {VDD VSS INP INN VCMI VCM XA1P XA1N XB1P XB1N P1 P1B P2 P2B P1E P2E IA0 IA1 IB0 IB1
     CA CAB CB CBB RST RSTB VBP1 VBN1 VBPC VBNC W1AP W1AN W1BP W1BN OTA1AP OTA1AN OTA1BP OTA1BN}
 
@@ -859,7 +879,8 @@ set below [concat [placed_pins [dict get $switches pins] $switch_a_x 1 $path_a] 
     [placed_pins [dict get $switches pins] $switch_b_x 0 $path_b]]
 lassign [dict get $array box] llx lly urx ury
 set array_x [expr {-($llx + $urx) / 2.0}]
-set above [placed_pins [dict get $array pins] $array_x 0 {VSS_left VSS VSS_right VSS}]
+set above [placed_pins [dict get $array pins] $array_x 0 \
+    {VSS_left VSS VSS_right VSS VSS_shield_left VSS VSS_shield_right VSS}]
 lassign [top_channel [expr {$switch_y + [dict get $switches pin_y]}] $upper_order $below $above] array_y upper
 place $array $array_x 0 $array_y
 
