@@ -81,3 +81,65 @@ These block and run budgets of the plan are missed by the first cut. None of the
 **Outputs unknown at time zero.** The asynchronous clear acts on a falling edge of EN, which never comes when EN starts low, so the outputs were unknown in Icarus and 0 in Verilator. The outputs are gated with EN, and the mode register follows the first synchroniser stage until the synchronised EN is high, so enabling is not taken for a mode change. The modulator benches also run the clock for three cycles before EN rises, as the receiver does.
 
 **Build.** ngspice drops --top-module from the vlnggen call, and a backslash-newline in the quoted Yosys script broke it. The script is now built in a make variable.
+
+## Layout
+
+The first resonator is drawn by layout/resonator1.tcl, a Magic script that places the kit's device generators (ihp-sg13g2-fet.tcl, ihp-sg13g2-cap.tcl) by hand and wires them in one fixed pattern. Metal2 runs vertically from every source, drain and gate to a metal3 track in the channel beside its row, metal4 spines at the side of each cell join the tracks of a net and carry it to the cell's pins, and metal5 and TopMetal1 carry the capacitor plates. The script draws the capacitor array first, then the switches and samplers, then the OTA, and last the top cell with its two routing channels and the port labels. `make layout` writes build/layout/resonator1.gds; nothing it builds is committed.
+
+The Cs1 and Ci1 units of both paths (56 of 7 um x 7 um) form one common-centroid array of 4 x 14 units inside a ring of 40 dummy units, whose plates are joined and tied to VSS. Every group's centroid is the centre of the array, and each row is its own mirror image with paths A and B exchanged. In the channels under the rows a VSS track lies between every two signal tracks. The switches and samplers of one path form one cell and the OTA another. Path A's copies are mirror images of path B's about the centre line, so both paths see the same wiring and clock lines. Each sampler's isolated devices sit in an isolation box of 8 um x 12 um, the size of the schematic's isolbox. The OTA is drawn from the device table at the top of its part of the script, and a change of W, L or fingers is an edit of that table, because rows, tracks and spines are placed from the measured devices.
+
+The OTA output (OTA1AP and the others) and the network side (W1AP and the others) leave as separate pins, which the level above joins.
+
+| Item | Result |
+|---|---|
+| Size | 148.4 um x 300.6 um, 44612 um2 |
+| Capacitor array | 148.0 um x 131.6 um |
+| Switches and samplers, each path | 50.5 um x 61.9 um |
+| OTA, each path | 52.4 um x 72.8 um |
+| DRC, kit's KLayout deck | no errors; density and antenna rules not run |
+| LVS, Magic and netgen | match |
+| Extraction, capacitance only | 4296 fF of wiring capacitance |
+| Layout fault resonator1_ci1_open | caught by LVS |
+
+The figures come from `signoff run signoff/resonator1.toml --only drc,lvs,pex` and, for the fault, `--only lvs,faults`, on the extracted layout; no corner applies. The whole configuration reads SIGNOFF OPEN, because its one row, core_pm, waits for the core_stability bench, which is not written. No simulation of the extracted netlist has been run.
+
+Extracted wiring capacitance of the main nodes, the sum of every wiring capacitor on the node (same run), against the estimated wire loads that the schematic carried before:
+
+| Node | Extracted (fF) | Schematic estimate (fF) |
+|---|---|---|
+| sumap, suman, sumbp, sumbn | 231.0, 223.6, 222.3, 220.5 | 12 |
+| W1AP, W1AN, W1BP, W1BN | 195.7, 204.4, 199.1, 208.7 | 25 |
+| topap, topan, topbp, topbn | 119.8, 121.0, 121.2, 124.1 | 8 |
+| botap, botan, botbp, botbn | 96.5, 80.1, 96.6, 82.2 | 6 |
+| OTA1AP, OTA1AN, OTA1BP, OTA1BN | 62.9, 56.7, 63.1, 57.1 | none |
+| summing node to the other path's (sumap to sumbn, suman to sumbp) | 6.5 | none |
+
+With Ci1 of 880 fF and Cs1 of 150 fF the summing-node load lowers the feedback factor of the integration phase from about 0.84 to about 0.70 (the OTA's input capacitance aside), so the plan's estimate of about 11 time constants of settling falls to about 9 on this ratio alone. Each OTA also drives about 175 fF more on its network side than the estimate. The core_stability bench will show what this does to the phase margin.
+
+Times of each step on the shared 8-core machine, with other jobs running:
+
+| Step | Command | Wall (s) | CPU (s) |
+|---|---|---|---|
+| Layout build, from an empty build/layout | make layout | 6.5 | 4.5 |
+| Quick loop | signoff extract signoff/resonator1.toml resonator1 | 7.8 | 5.2 |
+| DRC | signoff run signoff/resonator1.toml --only drc | 35.8 | 48.4 |
+| LVS | signoff run signoff/resonator1.toml --only lvs | 13.4 | 5.7 |
+| Extraction | signoff run signoff/resonator1.toml --only pex | 8.7 | 5.2 |
+| Fault | signoff run signoff/resonator1.toml --only faults | 27.5 | 17.0 |
+| Whole configuration | signoff run signoff/resonator1.toml | 26.5 | 51.4 |
+
+The picture doc/plots/resonator1_layout.png is made from the built GDS by `$PYTHON_EXE scripts/plot_layout.py build/layout/resonator1.gds doc/plots/resonator1_layout.png`.
+
+**The sign-off and the isolbox.** The sign-off's LVS refuses the sampler's schematic ("XD1 uses isolbox, which is neither a defined subcircuit nor a device of the kit"), and its extraction asks for a netlist of the project's own for a cell with an isolbox. LVS therefore reads build/layout/sampler.spice, the sampler's netlist without its isolbox line, which `make layout` writes. The drawn isolation is still checked, because without its deep n-well the isolated p-well of each sampler would join VSS and LVS would fail. The extracted netlist has no isolbox, so a bench on the extraction leaves out the two well junctions that the schematic simulates. Not fixed; the sign-off is not the project's.
+
+**Generator vias too close.** With its own vias the kit's generator put the metal2 of the gate bar of long devices (the sinks, L = 1 um) 0.15 um from the metal2 of the source and drain strips, 54 M2.b errors in the OTA. The generator now draws no vias, and the script cuts one at the top of each contact strip and one on a short metal1 tail below each gate bar.
+
+**Input pair well.** The first OTA drawing put the input pair in the VDD well, and LVS found VDD on two bodies and no match for tail. In the schematic the pair's bulk is its common source, so the pair now has a well of its own tied to tail, 2 um from the VDD well.
+
+**Isolation box rules.** Active in the isolated p-well must keep 1.24 um inside the n-buried layer (nmosi.b) and 0.39 um from the well ring (nmosi.c); the first box gave 1.0 um and 0.35 um. Active now keeps 0.6 um inside the ring, with 0.28 um between the devices, so the box stays 8 um x 12 um.
+
+**Spacing and area errors.** A tap strap lay 0.1 um from the gate strap of the first device of a row, and tracks of the top cell with a single pin were under the 0.144 um2 of metal3. Rows now start 1 um from their tap strap's end, and every track is at least 0.8 um long.
+
+**Coupling between the paths.** The first full extraction read 53 fF between sumap and sumbn and 62 fF between W1AP and W1BN, from neighbouring tracks under the array, and 279 fF on sumap. A VSS track between every two tracks at a pitch of 0.45 um cut the coupling between the summing nodes to under 7 fF but raised sumap to 327 fF. At a pitch of 0.85 um, with each summing node's spine and tracks between quiet neighbours elsewhere, sumap reads 231 fF and the summing nodes of the two paths 6.5 fF, for 5.5 thousand um2 more area. The two paths' integrator outputs still couple by 11.4 fF (W1AP to W1BN), mostly through the edges of neighbouring bottom plates.
+
+**Shorted shield.** The first VSS spines of the array's shields lay 0.4 um from the outermost signal spine, and the 0.6 um supply strap below the array touched W1AP's spine, so LVS found VSS and W1AP shorted. The shield spines now sit 1.1 um outside.
