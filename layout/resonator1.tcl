@@ -1,14 +1,8 @@
-# first resonator, both paths, placed and wired by hand
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/resonator1.tcl
-#
-# metal2 runs vertically from the device terminals, metal3 horizontally in the
-# channels between rows, metal4 vertically in the spines at a block's side and
-# out to its pins; metal5 and TopMetal1 carry the capacitor plates
+# first resonator of both paths, placed and wired by hand; make layout runs it
+# in Magic with the kit's magicrc and writes build/layout/resonator1.gds
 
-set out build/layout
-if {[info exists env(LAYOUT_DIR)]} {set out $env(LAYOUT_DIR)}
-file mkdir $out
-cd $out
+file mkdir build/layout
+cd build/layout
 drc off
 
 # geometry
@@ -41,7 +35,10 @@ proc net_width {net} {
     return 0.2
 }
 
-# vertical strap from a terminal at y1 to its track at y2, down to metal3
+# Metal2 runs vertically from device terminals, metal3 horizontally in the
+# channels between rows, metal4 vertically in the spines at a cell's side and
+# on to its pins; metal5 and TopMetal1 carry the capacitor plates.
+# vertical strap from a terminal at y1 to its track at y2, with cuts down to metal3
 proc strap {layer x y1 y2 {width 0.2}} {
     set dir [expr {$y2 < $y1 ? -1 : 1}]
     set half [expr {$width / 2.0}]
@@ -91,9 +88,8 @@ proc cell_box {cell} {
 # devices
 
 # finger width is the table's W over its fingers; drains sit on the even contacts.
-# The generator's own vias are left off: its metal2 on the gate bar of long devices
-# comes within 0.15 um of the source and drain strips, so the script cuts its own
-# vias at the top of each contact strip and on a short metal1 tail below the gate bar.
+# The generator's own vias are left off, because its metal2 on the gate bar of
+# long devices comes 0.15 um from the contact strips; the script cuts its own.
 proc make_device {type width length fingers} {
     set finger [g [expr {double($width) / $fingers}]]
     set cell [magic::gencell_makecell sg13g2::sg13_lv_$type w $finger l $length \
@@ -252,19 +248,6 @@ proc group_iso {bulk ring members devices} {
     return [dict create width 8.0 height 12.0 ops $ops up $up down $down]
 }
 
-# a block built earlier, with its pins renamed to the nets of this one
-proc group_macro {block map} {
-    lassign [dict get $block box] llx lly urx ury
-    set up {}
-    dict for {pin px} [dict get $block pins] {
-        set net [expr {[dict exists $map $pin] ? [dict get $map $pin] : $pin}]
-        lappend up [list [expr {$px - $llx}] [expr {[dict get $block pin_y] - $lly - 0.1}] \
-            $net m4 [net_width $pin]]
-    }
-    return [dict create width [expr {$urx - $llx}] height [expr {$ury - $lly}] \
-        ops [list [list device [dict get $block cell] 0 0]] up $up down {}]
-}
-
 proc paint_ops {ops dx dy} {
     foreach op $ops {
         lassign $op kind a b c d e
@@ -316,8 +299,8 @@ proc track_of {plan group net} {
     error "no $group track for $net"
 }
 
-# a block: rows of groups from the bottom up, channels between them, the
-# spines at the left, and every port's spine carried up to the top edge as its pin
+# a cell of rows of groups from the bottom up with channels between them; the
+# spines sit at the left, and a port's spine runs on to the top or bottom edge as its pin
 proc build_block {cell devices rows caps ports {bottom_ports {}}} {
     set layouts {}
     foreach row $rows {
@@ -331,7 +314,6 @@ proc build_block {cell devices rows caps ports {bottom_ports {}}} {
             switch $kind {
                 nsub - nwell {set layout [group_mos $kind [lindex $group 1] [lindex $group 2] $devices]}
                 iso {set layout [group_iso [lindex $group 1] [lindex $group 2] [lindex $group 3] $devices]}
-                macro {set layout [group_macro [lindex $group 1] [lindex $group 2]]}
             }
             lappend placed [list $x [dict get $layout ops]]
             lappend up {*}[shifted [dict get $layout up] $x]
@@ -473,7 +455,6 @@ proc build_block {cell devices rows caps ports {bottom_ports {}}} {
     return [dict create cell $cell box [cell_box $cell] pins $pins pin_y $ceiling \
         bottom_pins $bottom_pins]
 }
-
 
 # capacitor array: 7 um units, paths A and B interleaved in one common-centroid
 # array of 4 x 14 inside a ring of dummies; every unit drops both plates into the
@@ -659,6 +640,7 @@ set array_pattern {
 }
 
 set array [build_array capacitors $array_pattern $array_groups]
+
 # samplers and switches of one path; the other path's copy is its mirror image,
 # so both see the same wiring and clocks
 
@@ -766,10 +748,10 @@ set ota_table {
 
 # capacitors: name, size (um), top plate, bottom plate, row, x
 set ota_caps {
-    sense1 5 OUTP cmfb 3 2
-    sense2 5 OUTN cmfb 3 11
-    ref1   4 csp  csb  3 20
-    ref2   4 csn  csb  3 28
+    {sense1 5 OUTP cmfb 3 2}
+    {sense2 5 OUTN cmfb 3 11}
+    {ref1   4 csp  csb  3 20}
+    {ref2   4 csn  csb  3 28}
 }
 
 set ota_rows {
@@ -782,9 +764,7 @@ set ota_rows {
 # each input's spine runs between quiet ones
 set ota_ports {VDD INP VSS INN VCM OUTP OUTN VBP VBN VBPC VBNC CH CHB P1 P1B P2 P2B RST RSTB}
 
-set caps {}
-foreach {name size top bottom row x} $ota_caps {lappend caps [list $name $size $top $bottom $row $x]}
-set ota [build_block ota [make_devices $ota_table] $ota_rows $caps $ota_ports]
+set ota [build_block ota [make_devices $ota_table] $ota_rows $ota_caps $ota_ports]
 
 # top cell: the array on top, the switches of both paths below it and the OTAs at
 # the bottom; path A is the mirror image of path B about the centre line, and
@@ -838,6 +818,7 @@ proc top_channel {y0 order below above} {
     return [list $ceiling $ends]
 }
 
+# pins of each path's cells and the nets they take
 set path_a {XP XA1P XN XA1N PS P1 PSB P1B PI P2 PIB P2B PE P1E C0 IA0 C1 IA1
     WP W1AP WN W1AN SP sumap SN suman TP topap TN topan BP botap BN botan}
 set path_b {XP XB1P XN XB1N PS P2 PSB P2B PI P1 PIB P1B PE P2E C0 IB0 C1 IB1
