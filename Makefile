@@ -62,7 +62,9 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
 all: layout
 
-layout: build/layout/resonator1.gds build/layout/sampler.spice
+# the layout with the leaf netlists that its LVS reads
+layout: build/layout/resonator1.gds build/layout/sampler.spice \
+	build/xschem/switch_n.spice build/xschem/switch_tg.spice build/xschem/ota.spice
 
 build/layout/resonator1.gds: layout/resonator1.tcl
 	@mkdir -p build/layout
