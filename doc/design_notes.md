@@ -90,6 +90,10 @@ The Cs1 and Ci1 units of both paths (56 of 7 um x 7 um) form one common-centroid
 
 The OTA output (OTA1AP and the others) and the network side (W1AP and the others) leave as separate pins, which the level above joins.
 
+A size change was tried on a scratch copy of the project: the input pair at 36 um / 0.25 um in 6 fingers, the sinks at 80 um / 1.2 um in 16 fingers and the PMOS cascodes at 48 um / 0.35 um in 8 fingers, in the table and in the OTA's netlist alike. The layout rebuilt with no DRC error and matched in LVS (signoff run signoff/resonator1.toml --only drc,lvs in that copy), the OTA growing from 52.4 um to 69.8 um in width.
+
+The estimated wire loads are gone from the resonator1 netlist. The modulator benches still include that netlist, so until the modulator's configuration lists resonator1 with its layout they simulate the first resonator with no wiring capacitance at all.
+
 | Item | Result |
 |---|---|
 | Size | 148.4 um x 300.6 um, 44612 um2 |
