@@ -828,13 +828,14 @@ set ota_a {INP sumap INN suman OUTP OTA1AP OUTN OTA1AN VBP VBP1 VBN VBN1
 set ota_b {INP sumbp INN sumbn OUTP OTA1BP OUTN OTA1BN VBP VBP1 VBN VBN1
     CH CA CHB CAB P1 P1 P1B P1B P2 P2 P2B P2B}
 
-# tracks of the channels from the bottom; path A's nets stay left of the centre
-# and path B's right of it, so a summing node's neighbours are quiet nets
-set lower_order {VSS sumap sumbp VDD suman sumbn VCM RST RSTB P1 P1B P2 P2B
-    OTA1AP OTA1AN OTA1BP OTA1BN VBP1 VBN1 VBPC VBNC CA CAB CB CBB}
-set upper_order {VSS sumap sumbp VDD suman sumbn VCM VCMI INP INN P1 P1B P2 P2B P1E P2E
-    RST RSTB IA0 IA1 IB0 IB1 XA1P XA1N XB1P XB1N W1AP W1AN W1BP W1BN topap topan topbp topbn
-    botap botan botbp botbn}
+# tracks of the channels from the bottom. Between the shared nets each run of a
+# path's nets reads the same backwards with A and B exchanged, so every track has
+# its mirror net's neighbours, and the clocks load both paths alike.
+set lower_order {VSS sumap sumbp VDD suman sumbn VCM CB P1 P2 CA RST CBB P1B P2B CAB
+    RSTB OTA1AP OTA1BP VBP1 OTA1AN OTA1BN VBN1 VBPC VBNC}
+set upper_order {VSS sumap sumbp VDD suman sumbn VCM P1E P1 P2 P2E VCMI IA0 P1B P2B IB0
+    INP IA1 XA1P XB1P IB1 INN XA1N W1AP W1BP XB1N RST W1AN topap topbp W1BN
+    RSTB topan botap botan botbn botbp topbn}
 set ports {VDD VSS INP INN VCMI VCM XA1P XA1N XB1P XB1N P1 P1B P2 P2B P1E P2E IA0 IA1 IB0 IB1
     CA CAB CB CBB RST RSTB VBP1 VBN1 VBPC VBNC W1AP W1AN W1BP W1BN OTA1AP OTA1AN OTA1BP OTA1BN}
 

@@ -102,7 +102,7 @@ The estimated wire loads are gone from the resonator1 netlist. The modulator ben
 | OTA, each path | 52.4 um x 72.8 um |
 | DRC, kit's KLayout deck | no errors; density and antenna rules not run |
 | LVS, Magic and netgen | match |
-| Extraction, capacitance only | 4296 fF of wiring capacitance |
+| Extraction, capacitance only | 4246 fF of wiring capacitance |
 | Layout fault resonator1_ci1_open | caught by LVS |
 
 The figures come from `signoff run signoff/resonator1.toml --only drc,lvs,pex` and, for the fault, `--only lvs,faults`, on the extracted layout; no corner applies. The whole configuration reads SIGNOFF OPEN, because its one row, core_pm, waits for the core_stability bench, which is not written. No simulation of the extracted netlist has been run.
@@ -111,14 +111,15 @@ Extracted wiring capacitance of the main nodes, the sum of every wiring capacito
 
 | Node | Extracted (fF) | Schematic estimate (fF) |
 |---|---|---|
-| sumap, suman, sumbp, sumbn | 231.0, 223.6, 222.3, 220.5 | 12 |
-| W1AP, W1AN, W1BP, W1BN | 195.7, 204.4, 199.1, 208.7 | 25 |
-| topap, topan, topbp, topbn | 119.8, 121.0, 121.2, 124.1 | 8 |
-| botap, botan, botbp, botbn | 96.5, 80.1, 96.6, 82.2 | 6 |
-| OTA1AP, OTA1AN, OTA1BP, OTA1BN | 62.9, 56.7, 63.1, 57.1 | none |
+| sumap, suman, sumbp, sumbn | 231.2, 223.8, 222.5, 220.7 | 12 |
+| W1AP, W1AN, W1BP, W1BN | 189.1, 203.7, 192.5, 207.8 | 25 |
+| topap, topan, topbp, topbn | 119.6, 120.6, 120.8, 124.6 | 8 |
+| botap, botan, botbp, botbn | 102.9, 80.0, 103.0, 81.1 | 6 |
+| OTA1AP, OTA1AN, OTA1BP, OTA1BN | 63.3, 57.6, 63.3, 57.6 | none |
+| P1, P2, P1B, P2B | 165.3, 165.8, 155.9, 155.7 | none |
 | summing node to the other path's (sumap to sumbn, suman to sumbp) | 6.5 | none |
 
-With Ci1 of 880 fF and Cs1 of 150 fF the summing-node load lowers the feedback factor of the integration phase from about 0.84 to about 0.70 (the OTA's input capacitance aside), so the plan's estimate of about 11 time constants of settling falls to about 9 on this ratio alone. Each OTA also drives about 175 fF more on its network side than the estimate. The core_stability bench will show what this does to the phase margin.
+The two paths' clock lines agree within 0.3%, because each run of a path's tracks in the top cell's channels reads the same backwards with A and B exchanged; an earlier order left P1B 7% above P2B. Path A's summing node sumap carries 3.9% more than path B's sumbp, almost all of it to the supplies, which changes the settling time constant and not the charge that is transferred. With Ci1 of 880 fF and Cs1 of 150 fF the summing-node load lowers the feedback factor of the integration phase from about 0.84 to about 0.70 (the OTA's input capacitance aside), so the plan's estimate of about 11 time constants of settling falls to about 9 on this ratio alone. Each OTA also drives about 175 fF more on its network side than the estimate. The core_stability bench will show what this does to the phase margin.
 
 Times of each step on the shared 8-core machine, with other jobs running:
 
