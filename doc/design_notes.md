@@ -121,17 +121,17 @@ Extracted wiring capacitance of the main nodes, the sum of every wiring capacito
 
 The two paths' clock lines agree within 0.3%, because each run of a path's tracks in the top cell's channels reads the same backwards with A and B exchanged; an earlier order left P1B 7% above P2B. Path A's summing node sumap carries 3.9% more than path B's sumbp, almost all of it to the supplies, which changes the settling time constant and not the charge that is transferred. With Ci1 of 880 fF and Cs1 of 150 fF the summing-node load lowers the feedback factor of the integration phase from about 0.84 to about 0.70 (the OTA's input capacitance aside), so the plan's estimate of about 11 time constants of settling falls to about 9 on this ratio alone. Each OTA also drives about 175 fF more on its network side than the estimate. The core_stability bench will show what this does to the phase margin.
 
-Times of each step on the shared 8-core machine, with other jobs running:
+Times of each step on the shared 8-core machine at a load average near 3.5; the same steps under heavier load from other jobs took up to four times as long:
 
 | Step | Command | Wall (s) | CPU (s) |
 |---|---|---|---|
-| Layout build, from an empty build/layout | make layout | 6.5 | 4.5 |
-| Quick loop | signoff extract signoff/resonator1.toml resonator1 | 7.8 | 5.2 |
-| DRC | signoff run signoff/resonator1.toml --only drc | 35.8 | 48.4 |
-| LVS | signoff run signoff/resonator1.toml --only lvs | 13.4 | 5.7 |
-| Extraction | signoff run signoff/resonator1.toml --only pex | 8.7 | 5.2 |
-| Fault | signoff run signoff/resonator1.toml --only faults | 27.5 | 17.0 |
-| Whole configuration | signoff run signoff/resonator1.toml | 26.5 | 51.4 |
+| Layout build, from an empty build/layout | make layout | 2.5 | 2.5 |
+| Quick loop | signoff extract signoff/resonator1.toml resonator1 | 2.7 | 3.3 |
+| DRC | signoff run signoff/resonator1.toml --only drc | 9.2 | 21.5 |
+| LVS | signoff run signoff/resonator1.toml --only lvs | 2.9 | 3.5 |
+| Extraction | signoff run signoff/resonator1.toml --only pex | 2.7 | 3.4 |
+| Fault | signoff run signoff/resonator1.toml --only faults | 8.9 | 10.8 |
+| Whole configuration | signoff run signoff/resonator1.toml | 16.3 | 33.7 |
 
 The picture doc/plots/resonator1_layout.png is made from the built GDS by `$PYTHON_EXE scripts/plot_layout.py build/layout/resonator1.gds doc/plots/resonator1_layout.png`.
 
