@@ -135,7 +135,7 @@ Times of each step on the shared 8-core machine at a load average near 3.5; the 
 
 The picture doc/plots/resonator1_layout.png is made from the built GDS by `$PYTHON_EXE scripts/plot_layout.py build/layout/resonator1.gds doc/plots/resonator1_layout.png`.
 
-**The sign-off and the isolbox.** The sign-off's LVS refuses the sampler's schematic ("XD1 uses isolbox, which is neither a defined subcircuit nor a device of the kit"), and its extraction asks for a netlist of the project's own for a cell with an isolbox. LVS therefore reads build/layout/sampler.spice, the sampler's netlist without its isolbox line, which `make layout` writes. The drawn isolation is still checked, because without its deep n-well the isolated p-well of each sampler would join VSS and LVS would fail. The extracted netlist has no isolbox, so a bench on the extraction leaves out the two well junctions that the schematic simulates. Not fixed; the sign-off is not the project's.
+**The sign-off and the isolbox.** The sign-off's LVS refuses the sampler's schematic ("XD1 uses isolbox, which is neither a defined subcircuit nor a device of the kit"), and its extraction asks for a netlist of the project's own for a cell with an isolbox. LVS therefore reads build/layout/sampler.spice, the sampler's netlist without its isolbox line, which `make layout` writes. The drawn isolation is still checked: with the deep n-well left out (a trial on a scratch copy, signoff run signoff/resonator1.toml --only lvs) each sampler's isolated p-well joins VSS and LVS fails. The extracted netlist has no isolbox, so a bench on the extraction leaves out the two well junctions that the schematic simulates. Not fixed; the sign-off is not the project's.
 
 **Generator vias too close.** With its own vias the kit's generator put the metal2 of the gate bar of long devices (the sinks, L = 1 um) 0.15 um from the metal2 of the source and drain strips, 54 M2.b errors in the OTA. The generator now draws no vias, and the script cuts one at the top of each contact strip and one on a short metal1 tail below each gate bar.
 
@@ -143,7 +143,7 @@ The picture doc/plots/resonator1_layout.png is made from the built GDS by `$PYTH
 
 **Isolation box rules.** Active in the isolated p-well must keep 1.24 um inside the n-buried layer (nmosi.b) and 0.39 um from the well ring (nmosi.c); the first box gave 1.0 um and 0.35 um. Active now keeps 0.6 um inside the ring, with 0.28 um between the devices, so the box stays 8 um x 12 um.
 
-**Spacing and area errors.** A tap strap lay 0.1 um from the gate strap of the first device of a row, and tracks of the top cell with a single pin were under the 0.144 um2 of metal3. Rows now start 1 um from their tap strap's end, and every track is at least 0.8 um long.
+**Spacing and area errors.** A tap strap lay 0.1 um from the gate strap of the first device of a row, and tracks of the top cell with a single pin were under the 0.144 um2 of metal3. The first device of a row now starts 0.4 um past the tap strap, and every track is at least 0.8 um long.
 
 **Coupling between the paths.** The first full extraction read 53 fF between sumap and sumbn and 62 fF between W1AP and W1BN, from neighbouring tracks under the array, and 279 fF on sumap. A VSS track between every two tracks at a pitch of 0.45 um cut the coupling between the summing nodes to under 7 fF but raised sumap to 327 fF. At a pitch of 0.85 um, with each summing node's spine and tracks between quiet neighbours elsewhere, sumap reads 231 fF and the summing nodes of the two paths 6.5 fF, for 5.5 thousand um2 more area. The two paths' integrator outputs still couple by 11.4 fF (W1AP to W1BN), mostly through the edges of neighbouring bottom plates.
 
