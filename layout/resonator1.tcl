@@ -529,11 +529,8 @@ proc build_array {cell pattern groups} {
 
     # units and their straps
     set reach [dict create]
-    set dummies {}
-    for {set j 0} {$j < $columns} {incr j} {lappend dummies [list $j 0 -1] [list $j $top_row -1]}
     for {set r 0} {$r < $rows} {incr r} {
         set yb [lindex $row_y $r]
-        lappend dummies [list 0 $yb $r] [list [expr {$columns - 1}] $yb $r]
         set j 1
         foreach code [lindex $pattern $r] {
             lassign [dict get $groups $code] top bottom
@@ -552,18 +549,18 @@ proc build_array {cell pattern groups} {
 
     # dummies: plates joined on metal5 and TopMetal1 around the ring, with a
     # TopVia1 in each join, so every dummy is shorted and tied to VSS
-    foreach dummy $dummies {
-        lassign $dummy j yb
-        set cx [expr {$x0 + 4.1 + $j * $pitch}]
-        box values [g [expr {$cx - 4.1}]] [g $yb] [g [expr {$cx - 4.1}]] [g $yb]
-        getcell $unit
-    }
     set ring {}
     for {set j 0} {$j < $columns} {incr j} {lappend ring [list $j 0]}
     set ring_y [list 0 {*}$row_y $top_row]
     for {set k 1} {$k < [llength $ring_y]} {incr k} {lappend ring [list [expr {$columns - 1}] [lindex $ring_y $k]]}
     for {set j [expr {$columns - 2}]} {$j >= 0} {incr j -1} {lappend ring [list $j $top_row]}
     for {set k [expr {[llength $ring_y] - 2}]} {$k > 0} {incr k -1} {lappend ring [list 0 [lindex $ring_y $k]]}
+    foreach dummy $ring {
+        lassign $dummy j yb
+        set cx [expr {$x0 + 4.1 + $j * $pitch}]
+        box values [g [expr {$cx - 4.1}]] [g $yb] [g [expr {$cx - 4.1}]] [g $yb]
+        getcell $unit
+    }
     for {set k 1} {$k < [llength $ring]} {incr k} {
         lassign [lindex $ring [expr {$k - 1}]] j1 y1
         lassign [lindex $ring $k] j2 y2
