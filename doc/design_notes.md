@@ -145,3 +145,70 @@ These block and run budgets of the plan are missed by the first cut. None of the
 **Outputs unknown at time zero.** The asynchronous clear acts on a falling edge of EN, which never comes when EN starts low, so the outputs were unknown in Icarus and 0 in Verilator. The outputs are gated with EN, and the mode register follows the first synchroniser stage until the synchronised EN is high, so enabling is not taken for a mode change. The modulator benches also run the clock for three cycles before EN rises, as the receiver does.
 
 **Build.** ngspice drops --top-module from the vlnggen call, and a backslash-newline in the quoted Yosys script broke it. The script is now built in a make variable.
+
+## Layout
+
+The first resonator is drawn by layout/resonator1.tcl, a Magic script that places the kit's device generators (ihp-sg13g2-fet.tcl, ihp-sg13g2-cap.tcl) by hand and wires them in one fixed pattern. Metal2 runs vertically from every source, drain and gate to a metal3 track in the channel beside its row, metal4 spines at the side of each cell join the tracks of a net and carry it to the cell's pins, and metal5 and TopMetal1 carry the capacitor plates. The script draws the capacitor array first, then the switches and samplers, then the OTA, and last the top cell with its two routing channels and the port labels. `make layout` writes build/layout/resonator1.gds; nothing it builds is committed.
+
+The Cs1 and Ci1 units of both paths (56 of 7 um x 7 um) form one common-centroid array of 4 x 14 units inside a ring of 40 dummy units, whose plates are joined and tied to VSS. Every group's centroid is the centre of the array, and each row is its own mirror image with paths A and B exchanged. In the channels under the rows a VSS track lies between every two signal tracks. The switches and samplers of one path form one cell and the OTA another. Path A's copies are mirror images of path B's about the centre line, so both paths see the same wiring and clock lines. Each sampler's isolated devices sit in an isolation box of 8 um x 12 um, the size of the schematic's isolbox. The OTA is drawn from the device table at the top of its part of the script, and a change of W, L or fingers is an edit of that table, because rows, tracks and spines are placed from the measured devices.
+
+The OTA output (OTA1AP and the others) and the network side (W1AP and the others) leave as separate pins, which the level above joins.
+
+A size change was tried on a scratch copy of the project: the input pair at 36 um / 0.25 um in 6 fingers, the sinks at 80 um / 1.2 um in 16 fingers and the PMOS cascodes at 48 um / 0.35 um in 8 fingers, in the table and in the OTA's netlist alike. The layout rebuilt with no DRC error and matched in LVS (signoff run signoff/resonator1.toml --only drc,lvs in that copy), the OTA growing from 52.4 um to 69.8 um in width.
+
+The estimated wire loads are gone from the resonator1 netlist. The modulator benches still include that netlist, so until the modulator's configuration lists resonator1 with its layout they simulate the first resonator with no wiring capacitance at all.
+
+| Item | Result |
+|---|---|
+| Size | 148.4 um x 300.6 um, 44612 um2 |
+| Capacitor array | 148.0 um x 131.6 um |
+| Switches and samplers, each path | 50.5 um x 61.9 um |
+| OTA, each path | 52.4 um x 72.8 um |
+| DRC, kit's KLayout deck | no errors; density and antenna rules not run |
+| LVS, Magic and netgen | match |
+| Extraction, capacitance only | 4246 fF of wiring capacitance |
+| Layout fault resonator1_ci1_open | caught by LVS |
+
+The figures come from `signoff run signoff/resonator1.toml --only drc,lvs,pex` and, for the fault, `--only lvs,faults`, on the extracted layout; no corner applies. The whole configuration reads SIGNOFF OPEN, because its one row, core_pm, waits for the core_stability bench, which is not written. No simulation of the extracted netlist has been run.
+
+Extracted wiring capacitance of the main nodes, the sum of every wiring capacitor on the node (same run), against the estimated wire loads that the schematic carried before:
+
+| Node | Extracted (fF) | Schematic estimate (fF) |
+|---|---|---|
+| sumap, suman, sumbp, sumbn | 231.2, 223.8, 222.5, 220.7 | 12 |
+| W1AP, W1AN, W1BP, W1BN | 189.1, 203.7, 192.5, 207.8 | 25 |
+| topap, topan, topbp, topbn | 119.6, 120.6, 120.8, 124.6 | 8 |
+| botap, botan, botbp, botbn | 102.9, 80.0, 103.0, 81.1 | 6 |
+| OTA1AP, OTA1AN, OTA1BP, OTA1BN | 63.3, 57.6, 63.3, 57.6 | none |
+| P1, P2, P1B, P2B | 165.3, 165.8, 155.9, 155.7 | none |
+| summing node to the other path's (sumap to sumbn, suman to sumbp) | 6.5 | none |
+
+The two paths' clock lines agree within 0.3%, because each run of a path's tracks in the top cell's channels reads the same backwards with A and B exchanged; an earlier order left P1B 7% above P2B. Path A's summing node sumap carries 3.9% more than path B's sumbp, almost all of it to the supplies, which changes the settling time constant and not the charge that is transferred. With Ci1 of 880 fF and Cs1 of 150 fF the summing-node load lowers the feedback factor of the integration phase from about 0.84 to about 0.70 (the OTA's input capacitance aside), so the plan's estimate of about 11 time constants of settling falls to about 9 on this ratio alone. Each OTA also drives about 175 fF more on its network side than the estimate. The core_stability bench will show what this does to the phase margin.
+
+Times of each step on the shared 8-core machine at a load average near 3.5; the same steps under heavier load from other jobs took up to four times as long:
+
+| Step | Command | Wall (s) | CPU (s) |
+|---|---|---|---|
+| Layout build, from an empty build/layout | make layout | 2.5 | 2.5 |
+| Quick loop | signoff extract signoff/resonator1.toml resonator1 | 2.7 | 3.3 |
+| DRC | signoff run signoff/resonator1.toml --only drc | 9.2 | 21.5 |
+| LVS | signoff run signoff/resonator1.toml --only lvs | 2.9 | 3.5 |
+| Extraction | signoff run signoff/resonator1.toml --only pex | 2.7 | 3.4 |
+| Fault | signoff run signoff/resonator1.toml --only faults | 8.9 | 10.8 |
+| Whole configuration | signoff run signoff/resonator1.toml | 16.3 | 33.7 |
+
+The picture doc/plots/resonator1_layout.png is made from the built GDS by `$PYTHON_EXE scripts/plot_layout.py build/layout/resonator1.gds doc/plots/resonator1_layout.png`.
+
+**The sign-off and the isolbox.** The sign-off's LVS refuses the sampler's schematic ("XD1 uses isolbox, which is neither a defined subcircuit nor a device of the kit"), and its extraction asks for a netlist of the project's own for a cell with an isolbox. LVS therefore reads build/layout/sampler.spice, the sampler's netlist without its isolbox line, which `make layout` writes. The drawn isolation is still checked: with the deep n-well left out (a trial on a scratch copy, signoff run signoff/resonator1.toml --only lvs) each sampler's isolated p-well joins VSS and LVS fails. The extracted netlist has no isolbox, so a bench on the extraction leaves out the two well junctions that the schematic simulates. Not fixed; the sign-off is not the project's.
+
+**Generator vias too close.** With its own vias the kit's generator put the metal2 of the gate bar of long devices (the sinks, L = 1 um) 0.15 um from the metal2 of the source and drain strips, 54 M2.b errors in the OTA. The generator now draws no vias, and the script cuts one at the top of each contact strip and one on a short metal1 tail below each gate bar.
+
+**Input pair well.** The first OTA drawing put the input pair in the VDD well, and LVS found VDD on two bodies and no match for tail. In the schematic the pair's bulk is its common source, so the pair now has a well of its own tied to tail, 2 um from the VDD well.
+
+**Isolation box rules.** Active in the isolated p-well must keep 1.24 um inside the n-buried layer (nmosi.b) and 0.39 um from the well ring (nmosi.c); the first box gave 1.0 um and 0.35 um. Active now keeps 0.6 um inside the ring, with 0.28 um between the devices, so the box stays 8 um x 12 um.
+
+**Spacing and area errors.** A tap strap lay 0.1 um from the gate strap of the first device of a row, and tracks of the top cell with a single pin were under the 0.144 um2 of metal3. The first device of a row now starts 0.4 um past the tap strap, and every track is at least 0.8 um long.
+
+**Coupling between the paths.** The first full extraction read 53 fF between sumap and sumbn and 62 fF between W1AP and W1BN, from neighbouring tracks under the array, and 279 fF on sumap. A VSS track between every two tracks at a pitch of 0.45 um cut the coupling between the summing nodes to under 7 fF but raised sumap to 327 fF. At a pitch of 0.85 um, with each summing node's spine and tracks between quiet neighbours elsewhere, sumap reads 231 fF and the summing nodes of the two paths 6.5 fF, for 5.5 thousand um2 more area. The two paths' integrator outputs still couple by 11.4 fF (W1AP to W1BN), mostly through the edges of neighbouring bottom plates.
+
+**Shorted shield.** The first VSS spines of the array's shields lay 0.4 um from the outermost signal spine, and the 0.6 um supply strap below the array touched W1AP's spine, so LVS found VSS and W1AP shorted. The shield spines now sit 1.1 um outside.
