@@ -821,20 +821,20 @@ set path_a {XP XA1P XN XA1N PS P1 PSB P1B PI P2 PIB P2B PE P1E C0 IA0 C1 IA1
 set path_b {XP XB1P XN XB1N PS P2 PSB P2B PI P1 PIB P1B PE P2E C0 IB0 C1 IB1
     WP W1BP WN W1BN SP sumbp SN sumbn TP topbp TN topbn BP botbp BN botbn}
 set ota_a {INP sumap INN suman OUTP OTA1AP OUTN OTA1AN VBP VBP1 VBN VBN1
-    CH CB CHB CBB P1 P2 P1B P2B P2 P1 P2B P1B}
+    CH CHOPA CHB CHOPAB P1 P2 P1B P2B P2 P1 P2B P1B}
 set ota_b {INP sumbp INN sumbn OUTP OTA1BP OUTN OTA1BN VBP VBP1 VBN VBN1
-    CH CA CHB CAB P1 P1 P1B P1B P2 P2 P2B P2B}
+    CH CHOPB CHB CHOPBB P1 P1 P1B P1B P2 P2 P2B P2B}
 
 # tracks of the channels from the bottom. Between the shared nets each run of a
 # path's nets reads the same backwards with A and B exchanged, so every track has
 # its mirror net's neighbours, and the clocks load both paths alike.
-set lower_order {VSS sumap sumbp VDD suman sumbn VCM CB P1 P2 CA RST CBB P1B P2B CAB
+set lower_order {VSS sumap sumbp VDD suman sumbn VCM CHOPA P1 P2 CHOPB RST CHOPAB P1B P2B CHOPBB
     RSTB OTA1AP OTA1BP VBP1 OTA1AN OTA1BN VBN1 VBPC VBNC}
 set upper_order {VSS sumap sumbp VDD suman sumbn VCM P1E P1 P2 P2E VCMI IA0 P1B P2B IB0
     INP IA1 XA1P XB1P IB1 INN XA1N W1AP W1BP XB1N RST W1AN topap topbp W1BN
     RSTB topan botap botan botbn botbp topbn}
 set ports {VDD VSS INP INN VCMI VCM XA1P XA1N XB1P XB1N P1 P1B P2 P2B P1E P2E IA0 IA1 IB0 IB1
-    CA CAB CB CBB RST RSTB VBP1 VBN1 VBPC VBNC W1AP W1AN W1BP W1BN OTA1AP OTA1AN OTA1BP OTA1BN}
+    CHOPA CHOPAB CHOPB CHOPBB RST RSTB VBP1 VBN1 VBPC VBNC W1AP W1AN W1BP W1BN OTA1AP OTA1AN OTA1BP OTA1BN}
 
 load resonator1
 lassign [dict get $ota box] llx lly urx ury
