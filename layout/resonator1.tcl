@@ -35,6 +35,15 @@ proc net_width {net} {
     return 0.2
 }
 
+# summing nodes and integrator outputs keep a wide gap to their neighbours in
+# spines and channels, to keep their load and coupling low
+set wide_nets {SP SN INP INN WP WN sumap suman sumbp sumbn W1AP W1AN W1BP W1BN
+    OTA1AP OTA1AN OTA1BP OTA1BN}
+proc net_gap {previous net {gap 0.3}} {
+    if {$previous in $::wide_nets || $net in $::wide_nets} {return 0.9}
+    return $gap
+}
+
 # Metal2 runs vertically from device terminals, metal3 horizontally in the
 # channels between rows, metal4 vertically in the spines at a cell's side and
 # on to its pins; metal5 and TopMetal1 carry the capacitor plates.
@@ -282,12 +291,15 @@ proc channel_plan {up down} {
             set net [lindex $terminal 2]
             if {$net ni $nets} {lappend nets $net}
         }
+        set previous {}
         foreach net $nets {
             set width [net_width $net]
+            if {$previous ne {}} {set y [expr {$y + [net_gap $previous $net 0.25]}]}
             lappend tracks [list $group $net [expr {$y + $width / 2.0}] $width]
-            set y [expr {$y + $width + 0.25}]
+            set y [expr {$y + $width}]
+            set previous $net
         }
-        if {[llength $nets]} {set y [expr {$y + 0.4}]}
+        if {[llength $nets]} {set y [expr {$y + 0.65}]}
     }
     return [dict create tracks $tracks height [expr {max($y + 0.2, 1.2)}]]
 }
@@ -359,11 +371,15 @@ proc build_block {cell devices rows caps ports {bottom_ports {}}} {
     }
     set spines [dict create]
     set x 0.5
+    set previous {}
     foreach net $spined {
         set width [net_width $net]
+        if {$previous ne {}} {set x [expr {$x + [net_gap $previous $net]}]}
         dict set spines $net [expr {$x + $width / 2.0}]
-        set x [expr {$x + $width + 0.3}]
+        set x [expr {$x + $width}]
+        set previous $net
     }
+    set x [expr {$x + 0.3}]
     set x0 [expr {$x + 0.7}]
 
     set y 0
@@ -466,53 +482,60 @@ proc build_array {cell pattern groups} {
     set rows [llength $pattern]
     set columns [expr {[llength [lindex $pattern 0]] + 2}]
 
-    # spines: each path's nets in a fixed order, mirrored for path B
+    # spines from the outside in, mirrored for path B. Each summing node lies
+    # between its own Ci1 bottom plate and its own Cs1 top plate, and each Cs1
+    # bottom plate outside its top plate, so that no spine couples the input
+    # or the other side into a summing node.
     set left {}
     set right {}
-    foreach code {An Ap Bn Bp SAp SAn SBp SBn} {
-        lassign [dict get $groups $code] top bottom side
-        foreach net [list $bottom $top] {
-            if {$side eq "A"} {lappend left $net} else {set right [linsert $right 0 $net]}
-        }
+    foreach {code plate} {SAp 1 SAp 0 Ap 0 Ap 1 An 1 An 0 SAn 0 SAn 1} {
+        lappend left [lindex [dict get $groups $code] $plate]
+        set right [linsert $right 0 [lindex [dict get $groups [string map {A B} $code]] $plate]]
     }
     set spines [dict create]
     set x 0.5
-    foreach net $left {
-        dict set spines $net [expr {$x + 0.1}]
-        set x [expr {$x + 0.5}]
+    foreach nets [list $left $right] {
+        set previous {}
+        foreach net $nets {
+            if {$previous ne {}} {set x [expr {$x + [net_gap $previous $net]}]}
+            dict set spines $net [expr {$x + 0.1}]
+            set x [expr {$x + 0.2}]
+            set previous $net
+        }
+        if {$nets eq $left} {
+            set x0 [expr {$x + 0.8}]
+            set x [expr {$x0 + $columns * $pitch - 0.4 + 0.5}]
+        }
     }
-    set x0 [expr {$x + 0.5}]
-    set x [expr {$x0 + $columns * $pitch - 0.4 + 0.5}]
-    foreach net $right {
-        dict set spines $net [expr {$x + 0.1}]
-        set x [expr {$x + 0.5}]
-    }
+    set x [expr {$x + 0.3}]
     set shield_left -0.5
     set shield_right [expr {$x + 0.5}]
 
-    # channels: bottom plates on the lower tracks, top plates on the upper ones,
-    # so that the TopMetal1 pads stay clear of the plates of the row below; a
-    # VSS track between every two keeps the paths and sides from coupling
+    # channels: the two plates of each group on neighbouring tracks, bottom
+    # plate below, with a VSS track between groups. The coupling inside a group
+    # only adds to its own capacitor, and the wide gap to the shields keeps the
+    # summing nodes light. The first top-plate track starts high enough to keep
+    # its TopMetal1 pad clear of the plates of the row below.
     set plans {}
     foreach line $pattern {
+        set codes {}
+        foreach code $line {
+            if {$code ni $codes} {lappend codes $code}
+        }
         set tracks {}
         set y 0.45
-        foreach kind {bottom top} {
-            set nets {}
-            foreach code $line {
-                set net [lindex [dict get $groups $code] [expr {$kind eq "bottom" ? 1 : 0}]]
-                if {$net ni $nets} {lappend nets $net}
+        foreach code $codes {
+            lassign [dict get $groups $code] top bottom
+            if {[llength $tracks]} {
+                lappend tracks [list down VSS [expr {$y + 1.2 + 0.1}] 0.2]
+                set y [expr {$y + 2.6}]
             }
-            foreach net $nets {
-                if {[llength $tracks]} {
-                    lappend tracks [list down VSS [expr {$y + 0.1}] 0.2]
-                    set y [expr {$y + 0.85}]
-                }
-                lappend tracks [list down $net [expr {$y + 0.1}] 0.2]
-                set y [expr {$y + 0.85}]
-            }
+            lappend tracks [list down $bottom [expr {$y + 0.1}] 0.2]
+            set y [expr {max($y + 1.1, 1.8)}]
+            lappend tracks [list down $top [expr {$y + 0.1}] 0.2]
+            set y [expr {$y + 0.2}]
         }
-        lappend plans [dict create tracks $tracks height [expr {$y + 0.2}]]
+        lappend plans [dict create tracks $tracks height [expr {$y + 0.45}]]
     }
 
     load $cell
@@ -682,7 +705,7 @@ set devices [dict merge $devices [make_devices $sampler_table p_ {IN INP OUT TP 
 set devices [dict merge $devices [make_devices $sampler_table n_ {IN INN OUT TN PH PS PHB PSB}]]
 
 set switch_rows {
-    {{nsub VSS {botp botn chsp chxp chxn chsn rsip rsin refnp refnn rsonp rsonn}} {nwell VDD {refpp refpn rsopp rsopn}}}
+    {{nsub VSS {chxp chsn rsip botp botn rsin chsp chxn refnp refnn rsonp rsonn}} {nwell VDD {refpp refpn rsopp rsopn}}}
     {{nsub VSS {p_m4 p_m8 p_m11}} {iso p_bb VDD {p_m1 p_m3 p_m9 p_m10}}
      {nsub VSS {n_m4 n_m8 n_m11}} {iso n_bb VDD {n_m1 n_m3 n_m9 n_m10}}}
     {{nwell VDD {p_m2 p_m7}} {nwell p_bt {p_m5 p_m6}} {nwell VDD {n_m2 n_m7}} {nwell n_bt {n_m5 n_m6}}}
@@ -696,7 +719,7 @@ set switch_caps {
 
 # pins on top go to the capacitor array, those at the bottom to the OTA; the
 # summing nodes sit between quiet spines
-set switch_ports {VDD SP VSS SN VCM VCMI INP INN XP XN PS PSB PI PIB PE C0 C1 RST RSTB WP WN TP TN BP BN}
+set switch_ports {VDD SP VSS SN VCM WP RST WN RSTB VCMI INP INN XP XN PS PSB PI PIB PE C0 C1 TP TN BP BN}
 set switch_bottom {VDD VSS SP SN VCM PS PSB PI PIB RST RSTB}
 set switches [build_block switches $devices $switch_rows $switch_caps $switch_ports $switch_bottom]
 
@@ -788,11 +811,15 @@ proc placed_pins {pins x mirrored map} {
 proc top_channel {y0 order below above} {
     set y [expr {$y0 + 0.6}]
     set tracks [dict create]
+    set previous {}
     foreach net $order {
         set width [net_width $net]
+        if {$previous ne {}} {set y [expr {$y + [net_gap $previous $net]}]}
         dict set tracks $net [expr {$y + $width / 2.0}]
-        set y [expr {$y + $width + 0.3}]
+        set y [expr {$y + $width}]
+        set previous $net
     }
+    set y [expr {$y + 0.3}]
     set ceiling [expr {$y + 0.5}]
     set reach [dict create]
     foreach {pins start} [list $below [expr {$y0 - 0.1}] $above [expr {$ceiling + 0.1}]] {
@@ -828,10 +855,10 @@ set ota_b {INP sumbp INN sumbn OUTP OTA1BP OUTN OTA1BN VBP VBP1 VBN VBN1
 # tracks of the channels from the bottom. Between the shared nets each run of a
 # path's nets reads the same backwards with A and B exchanged, so every track has
 # its mirror net's neighbours, and the clocks load both paths alike.
-set lower_order {VSS sumap sumbp VDD suman sumbn VCM CHOPA P1 P2 CHOPB RST CHOPAB P1B P2B CHOPBB
-    RSTB OTA1AP OTA1BP VBP1 OTA1AN OTA1BN VBN1 VBPC VBNC}
-set upper_order {VSS sumap sumbp VDD suman sumbn VCM P1E P1 P2 P2E VCMI IA0 P1B P2B IB0
-    INP IA1 XA1P XB1P IB1 INN XA1N W1AP W1BP XB1N RST W1AN topap topbp W1BN
+set lower_order {VSS sumap VDD sumbp RST suman VCM sumbn RSTB CHOPA P1 P2 CHOPB VBPC
+    CHOPAB P1B P2B CHOPBB VBNC OTA1AP OTA1AN VBP1 OTA1BN OTA1BP VBN1}
+set upper_order {VSS sumap W1AN W1AP suman VDD sumbn W1BP W1BN sumbp VCM P1E P1 P2 P2E
+    VCMI IA0 P1B P2B IB0 INP IA1 XA1P XB1P IB1 INN XA1N XB1N RST topap topbp
     RSTB topan botap botan botbn botbp topbn}
 set ports {VDD VSS INP INN VCMI VCM XA1P XA1N XB1P XB1N P1 P1B P2 P2B P1E P2E IA0 IA1 IB0 IB1
     CHOPA CHOPAB CHOPB CHOPBB RST RSTB VBP1 VBN1 VBPC VBNC W1AP W1AN W1BP W1BN OTA1AP OTA1AN OTA1BP OTA1BN}
