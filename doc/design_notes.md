@@ -150,7 +150,7 @@ These block and run budgets of the plan are missed by the first cut. None of the
 
 The first resonator is drawn by layout/resonator1.tcl, a Magic script that places the kit's device generators (ihp-sg13g2-fet.tcl, ihp-sg13g2-cap.tcl) by hand and wires them in one fixed pattern. Metal2 runs vertically from every source, drain and gate to a metal3 track in the channel beside its row, metal4 spines at the side of each cell join the tracks of a net and carry it to the cell's pins, and metal5 and TopMetal1 carry the capacitor plates. The script draws the capacitor array first, then the switches and samplers, then the OTA, and last the top cell with its two routing channels and the port labels. `make layout` writes build/layout/resonator1.gds; nothing it builds is committed.
 
-The Cs1 and Ci1 units of both paths (56 of 7 um x 7 um) form one common-centroid array of 4 x 14 units inside a ring of 40 dummy units, whose plates are joined and tied to VSS. Every group's centroid is the centre of the array, and each row is its own mirror image with paths A and B exchanged. In the channels under the rows a VSS track lies between every two signal tracks. The switches and samplers of one path form one cell and the OTA another. Path A's copies are mirror images of path B's about the centre line, so both paths see the same wiring and clock lines. Each sampler's isolated devices sit in an isolation box of 8 um x 12 um, the size of the schematic's isolbox. The OTA is drawn from the device table at the top of its part of the script, and a change of W, L or fingers is an edit of that table, because rows, tracks and spines are placed from the measured devices.
+The Cs1 and Ci1 units of both paths (56 of 7 um x 7 um) form one common-centroid array of 4 x 14 units inside a ring of 40 dummy units, whose plates are joined and tied to VSS. Every group's centroid is the centre of the array, and each row is its own mirror image with paths A and B exchanged. In the channel under a row the two plates of each capacitor group run on neighbouring tracks, 0.9 um apart, so that their coupling only adds to that capacitor, and a VSS track 1.2 um away separates one group from the next. The spines of path A run, from the outside in, topap and botap (the Cs1 plates of the p side), sumap, W1AN, W1AP, suman, and botan and topan, and path B's mirror them, so that no summing-node spine lies beside an input or the other side's output. Summing nodes and integrator outputs keep 0.9 um to their neighbours in every spine and channel of the core, where other nets keep 0.25 to 0.3 um. The switches and samplers of one path form one cell and the OTA another. Path A's copies are mirror images of path B's about the centre line, so both paths see the same wiring and clock lines. Each sampler's isolated devices sit in an isolation box of 8 um x 12 um, the size of the schematic's isolbox. The OTA is drawn from the device table at the top of its part of the script, and a change of W, L or fingers is an edit of that table, because rows, tracks and spines are placed from the measured devices.
 
 The OTA output (OTA1AP and the others) and the network side (W1AP and the others) leave as separate pins, which the level above joins.
 
@@ -160,30 +160,38 @@ The estimated wire loads are gone from the resonator1 netlist. The modulator ben
 
 | Item | Result |
 |---|---|
-| Size | 148.4 um x 300.6 um, 44612 um2 |
-| Capacitor array | 148.0 um x 131.6 um |
-| Switches and samplers, each path | 50.5 um x 61.9 um |
-| OTA, each path | 52.4 um x 72.8 um |
+| Size | 154.4 um x 336.8 um, 51997 um2 |
+| Capacitor array | 154.0 um x 138.6 um |
+| Switches and samplers, each path | 57.1 um x 70.7 um |
+| OTA, each path | 54.8 um x 75.4 um |
 | DRC, kit's KLayout deck | no errors; density and antenna rules not run |
 | LVS, Magic and netgen | match |
-| Extraction, capacitance only | 4246 fF of wiring capacitance |
+| Extraction, capacitance only | 3725 fF of wiring capacitance |
 | Layout fault resonator1_ci1_open | caught by LVS |
+| core_pm | 78.4 deg worst (slow_cold), see Core stability |
 
-The figures come from `signoff run signoff/resonator1.toml --only drc,lvs,pex` and, for the fault, `--only lvs,faults`, on the extracted layout; no corner applies. The whole configuration reads SIGNOFF OPEN, because its one row, core_pm, waits for the core_stability bench, which is not written. No simulation of the extracted netlist has been run.
+The figures come from `signoff run signoff/resonator1.toml`, which read SIGNOFF PASS, on the extracted layout; no corner applies to the layout rows.
 
-Extracted wiring capacitance of the main nodes, the sum of every wiring capacitor on the node (same run), against the estimated wire loads that the schematic carried before:
+Extracted wiring capacitance of the main nodes, each the sum of every wiring capacitor on the node (net to all other nets), in the first drawing and in the present one, against the estimated wire loads that the schematic carried before. Both columns come from `signoff run signoff/resonator1.toml --only drc,lvs,pex` on the extracted layout, the first after the chopper pins were renamed and before any change of the wiring.
 
-| Node | Extracted (fF) | Schematic estimate (fF) |
-|---|---|---|
-| sumap, suman, sumbp, sumbn | 231.2, 223.8, 222.5, 220.7 | 12 |
-| W1AP, W1AN, W1BP, W1BN | 189.1, 203.7, 192.5, 207.8 | 25 |
-| topap, topan, topbp, topbn | 119.6, 120.6, 120.8, 124.6 | 8 |
-| botap, botan, botbp, botbn | 102.9, 80.0, 103.0, 81.1 | 6 |
-| OTA1AP, OTA1AN, OTA1BP, OTA1BN | 63.3, 57.6, 63.3, 57.6 | none |
-| P1, P2, P1B, P2B | 165.3, 165.8, 155.9, 155.7 | none |
-| summing node to the other path's (sumap to sumbn, suman to sumbp) | 6.5 | none |
+| Node or coupling | First drawing (fF) | Present (fF) | Schematic estimate (fF) |
+|---|---|---|---|
+| sumap, suman, sumbp, sumbn | 231.2, 223.8, 222.5, 220.7 | 151.5, 149.6, 149.4, 146.7 | 12 |
+| of which to VSS | 119.6, 102.8, 106.0, 100.3 | 63.0, 57.7, 58.2, 55.0 | |
+| of which to the own Ci1 bottom plate (sumap to W1AN, suman to W1AP, and so on) | 24.8, 25.4, 25.1, 24.7 | 36.8, 36.2, 36.7, 35.6 | |
+| W1AP, W1AN, W1BP, W1BN | 189.1, 203.7, 192.5, 207.8 | 145.7, 147.5, 145.9, 150.0 | 25 |
+| topap, topan, topbp, topbn | 119.6, 120.6, 120.8, 124.6 | 100.0, 105.8, 101.7, 110.2 | 8 |
+| botap, botan, botbp, botbn | 102.9, 80.0, 103.0, 81.1 | 97.2, 81.1, 96.0, 81.0 | 6 |
+| OTA1AP, OTA1AN, OTA1BP, OTA1BN | 63.3, 57.6, 63.3, 57.6 | 61.8, 56.1, 62.5, 56.8 | none |
+| P1, P2, P1B, P2B | 165.3, 165.8, 155.9, 155.7 | 183.7, 184.6, 174.4, 173.8 | none |
+| sumap to topap, sumbp to topbp | 21.1, 20.7 | 0.4, 0.5 | none |
+| suman to topap, sumbn to topbp | 0.4, 0.4 | 1.8, 1.8 | none |
+| W1AN to topap | 20.5 | 2.3 | none |
+| W1AN to W1BP, W1AP to W1BN | 11.7, 11.4 | 11.6, 11.3 | none |
+| sumap to suman, sumbp to sumbn | 12.6, 12.4 | 5.3, 5.4 | none |
+| sumap to sumbn, suman to sumbp | 6.5, 6.5 | 8.3, 8.2 | none |
 
-The two paths' clock lines agree within 0.3%, because each run of a path's tracks in the top cell's channels reads the same backwards with A and B exchanged; an earlier order left P1B 7% above P2B. Path A's summing node sumap carries 3.9% more than path B's sumbp, almost all of it to the supplies, which changes the settling time constant and not the charge that is transferred. With Ci1 of 880 fF and Cs1 of 150 fF the summing-node load lowers the feedback factor of the integration phase from about 0.84 to about 0.70 (the OTA's input capacitance aside), so the plan's estimate of about 11 time constants of settling falls to about 9 on this ratio alone. Each OTA also drives about 175 fF more on its network side than the estimate. The core_stability bench will show what this does to the phase margin.
+The two paths' clock lines agree within 0.5% (P1 to P2) and 0.4% (P1B to P2B), because each run of a path's tracks in the top cell's channels reads the same backwards with A and B exchanged; an earlier order left P1B 7% above P2B. The wider cells lengthened every clock track, so each clock line carries about 18 fF more than in the first drawing. Path A's summing node sumap carries 1.3% more than path B's sumbp, which changes the settling time constant and not the charge that is transferred. With Ci1 of 880 fF and Cs1 of 150 fF the summing-node load lowers the feedback factor of the integration phase from about 0.84 to about 0.75 (the OTA's input capacitance aside), where the first drawing gave about 0.70. The coupling of each summing node to its own Ci1 bottom plate, about 36 fF, adds to Ci1 and lowers a1 by about 4% in both paths alike. Each OTA drives about 120 fF more on its network side than the estimate. The extracted core's phase margin is in Core stability below.
 
 Times of each step on the shared 8-core machine at a load average near 3.5; the same steps under heavier load from other jobs took up to four times as long:
 
@@ -196,6 +204,8 @@ Times of each step on the shared 8-core machine at a load average near 3.5; the 
 | Extraction | signoff run signoff/resonator1.toml --only pex | 2.7 | 3.4 |
 | Fault | signoff run signoff/resonator1.toml --only faults | 8.9 | 10.8 |
 | Whole configuration | signoff run signoff/resonator1.toml | 16.3 | 33.7 |
+
+These times are from the first drawing, before the core_stability bench existed. With the present drawing and the bench at its five corners the whole configuration took 160 s of wall time and 225 s of CPU time (3.7 core-minutes) on the same machine, of which the DRC took 70 s of wall time.
 
 The picture doc/plots/resonator1_layout.png is made from the built GDS by `$PYTHON_EXE scripts/plot_layout.py build/layout/resonator1.gds doc/plots/resonator1_layout.png`.
 
@@ -211,4 +221,61 @@ The picture doc/plots/resonator1_layout.png is made from the built GDS by `$PYTH
 
 **Coupling between the paths.** The first full extraction read 53 fF between sumap and sumbn and 62 fF between W1AP and W1BN, from neighbouring tracks under the array, and 279 fF on sumap. A VSS track between every two tracks at a pitch of 0.45 um cut the coupling between the summing nodes to under 7 fF but raised sumap to 327 fF. At a pitch of 0.85 um, with each summing node's spine and tracks between quiet neighbours elsewhere, sumap reads 231 fF and the summing nodes of the two paths 6.5 fF, for 5.5 thousand um2 more area. The two paths' integrator outputs still couple by 11.4 fF (W1AP to W1BN), mostly through the edges of neighbouring bottom plates.
 
+**Chopper pins renamed in the schematic.** After the first OTAs' choppers moved to CHOPA, CHOPAB, CHOPB and CHOPBB, with path A's OTA on CHOPA and CHOPAB where it had taken CB and CBB, LVS no longer matched the drawing. The script now maps the OTA pins CH and CHB to the new nets and carries the new ports and channel tracks.
+
+**Load and coupling of the summing nodes.** The first drawing put 231 fF on sumap, 120 fF of it to VSS, and 21 fF from each summing node to its own path's Cs1 bottom plate (topap), an unchopped path from the input and the DAC straight into the integrator (signoff run --only pex, extracted layout). A breakdown by partial extractions showed the capacitor array carrying about 140 fF of sumap, the switches about 47 fF and the OTA about 29 fF. In the array each signal track had a VSS shield 0.65 um away on both sides, and the spines sat 0.3 um apart in the order Ci1 bottom plate, summing node, Ci1 bottom plate of the other side, summing node, Cs1 bottom plate, so the summing node's spine ran 125 um beside topap. The channels now pair the two plates of each capacitor group with a shield only between groups, the spines are reordered as described above, and summing nodes and outputs keep 0.9 um to their neighbours everywhere. In the switches cell the chopper and reset switches are reordered so that the terminals of SP and SN no longer alternate. sumap fell to 151.5 fF (63.0 fF to VSS) and the coupling to topap to 0.4 fF, for 16.6% more area (44612 um2 to 51997 um2). The couplings between the paths (W1AN to W1BP 11.6 fF, sumap to sumbn 8.3 fF) come from neighbouring units of the interleaved array, whose TopMetal1 and metal5 plates face each other 1.6 um apart; only another unit order or a wider pitch would lower them, and neither was tried.
+
 **Shorted shield.** The first VSS spines of the array's shields lay 0.4 um from the outermost signal spine, and the 0.6 um supply strap below the array touched W1AP's spine, so LVS found VSS and W1AP shorted. The shield spines now sit 1.1 um outside.
+
+## Core stability
+
+The core_pm row is the differential phase margin of both path OTAs inside the extracted first resonator. benches/core_stability.sp holds one extracted core, the netlist that the sign-off extracts for kind analog, with a bias block, the pins fed through the plan's source impedances (VCM and the references through 10 Ohm, INP and INN through 50 Ohm to VCM, each Cs1 top plate's DAC pin on a reference) and, on each path's network side, the Cs2 and Cd2 sampling network of the second resonator with its switches, whose summing-node switch goes to VCMI. Each path's loop is broken at its two output pins with the Middlebrook probes of the schematic stability bench: a voltage source from the OTA side (OTA1AP and the others) to the network side (W1AP and the others) and a current into the network side, one path at a time. The loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2), and the margin is read at its first unity crossing, against the phase at 100 kHz.
+
+The phase pins are held at dc levels. With P2 high path A integrates and path B holds, with P1 high the reverse, and each state is run in both chop states (IA0 or IB0 for the integrating path with CHOPA and CHOPB low, then IA1 or IB1 with CHOPA and CHOPB high) and in both modes, which the bias block's MODE pin sets. The eight cases run one after another on the one core, each with its own operating point, and every case prints its margin (pm_a_p2_c0_fast_deg and so on), unity-gain frequency and loop gain at 100 kHz; pm_deg is the worst of the sixteen.
+
+### Operating point
+
+In a static phase state the summing nodes, the OTA outputs and each OTA's cmfb node have only capacitive paths, and no bench element can reach the summing and cmfb nodes inside the extracted netlist. The bench holds RST and RSTB where the core's own reset switches just conduct. RST is the gate of a diode-connected copy of the summing-node reset device (2 um by 0.13 um NMOS) on 30 nA from a buffered copy of VCMI, and RSTB the gate of a copy of the cmfb reset PMOS (4 um by 0.13 um) on 300 nA from a buffered copy of VBP1, so the switches' conductance follows the corner: about 5e-7 S on each summing node and 6e-6 S on each cmfb node at typ (copies of the devices at 1 to 3 mV in a copy of the typ deck run with ngspice). These pull the summing nodes to VCMI and the cmfb nodes to VBP1 against the 1e10 Ohm node shunts, and, scaled from the 300 nA run below, add less than 0.1 degree at the unity-gain frequency, where each summing node sees about 1.3 pF. The same levels leave each output reset gate near 7e-8 S, which cannot hold the outputs, because with the tail gate at VBP1 each OTA's outputs carry a common-mode current imbalance of 1.7 to 7.6 uA. The outputs are pins, so they get 1 MH inductors to VCM as in the schematic stability bench, and the imbalance flows there. The buffered copies matter: a first version took the diode currents from VCMI and VBP1 themselves, which moved VBP1 enough to raise the core's supply current by 6 uA at typ.
+
+| Corner | Summing nodes from VCMI (mV) | cmfb nodes from VBP1 (mV) | Output imbalance, largest (uA) | Supply current of both OTAs, fast and narrow (uA) |
+|---|---|---|---|---|
+| typ | 1.13 | 0.18 | 1.7 | 322.0, 164.4 |
+| slow_cold | 1.62 | 0.15 | 2.8 | 273.7, 142.2 |
+| slow_hot | 1.32 | 0.16 | 2.2 | 300.8, 154.6 |
+| fast_hot | 0.75 | 0.22 | 3.2 | 356.0, 179.5 |
+| slow_cold_bcs | 1.62 | 0.15 | 3.2 | 275.9, 143.2 |
+
+At typ the schematic stability bench reads 160.75 uA for one stage 1 OTA in fast mode and 82.0 uA in narrow mode (signoff sim signoff/habra.toml stability --corner typ, schematic), against 161.0 uA and 82.2 uA for half the core's supply current here, so the OTAs carry their operating currents. The tail device's own current cannot be read in the extracted netlist, whose devices are renumbered.
+
+The choice of levels moves the margin little. At typ, 3 nA on the RST copy (about 5e-8 S, summing nodes 9.2 mV below VCMI) gives a worst margin of 83.199 degrees against 83.327 at 30 nA, and at slow_cold 78.482 against 78.397 (summing nodes 14.7 mV off). At typ, 30 nA on the RSTB copy gives 83.127 degrees (cmfb nodes 1.56 mV off) against 83.327 at 300 nA. 300 nA on the RST copy (about 4e-6 S) gives 84.131 degrees and cuts the loop gain at 100 kHz from about 37 dB to 26 dB, so the summing-node conductance must stay below about 1e-6 S. These come from signoff sim signoff/resonator1.toml core_stability --corner typ --at ireset=3n,300n, --at iresetb=30n, and --corner slow_cold --at ireset=3n,30n, on the extracted layout.
+
+### Results
+
+Every figure below comes from `signoff run signoff/resonator1.toml` (SIGNOFF PASS) on the extracted layout. The limit is 60 degrees at every corner.
+
+| Corner | pm_deg | Integrating, fast | Holding, fast | Integrating, narrow | Holding, narrow |
+|---|---|---|---|---|---|
+| typ | 83.3 | 83.6 deg at 97 MHz | 87.6 deg at 93 MHz | 83.3 deg at 61 MHz | 86.1 deg at 57 MHz |
+| slow_cold | 78.4 | 88.9 deg at 107 MHz | 78.4 deg at 156 MHz | 86.9 deg at 67 MHz | 81.6 deg at 99 MHz |
+| slow_hot | 84.7 | 85.6 deg at 80 MHz | 93.0 deg at 90 MHz | 84.7 deg at 49 MHz | 92.4 deg at 50 MHz |
+| fast_hot | 82.9 | 82.9 deg at 93 MHz | 83.9 deg at 88 MHz | 83.3 deg at 57 MHz | 84.0 deg at 54 MHz |
+| slow_cold_bcs | 78.6 | 87.7 deg at 109 MHz | 78.6 deg at 156 MHz | 85.8 deg at 69 MHz | 81.7 deg at 100 MHz |
+
+Each entry is the worse path and chop state of that network and mode. The two paths agree within 0.02 degrees in mirrored cases, and the chop state moves the margin by up to 0.8 degrees. The worst case is a holding path at slow_cold in fast mode, where the hold network's unity-gain frequency rises from 93 MHz at typ to 156 MHz while the integration network's moves little. The Cs2 sampling switch has its highest on-resistance there, which would hide part of Cs2 from the OTA near 150 MHz; no separate run checked this explanation. Against the schematic stability bench at typ (82.8 to 83.7 degrees at 196 to 220 MHz integrating and 94.8 to 95.6 degrees at 192 to 217 MHz holding in fast mode; signoff sim signoff/habra.toml stability --corner typ, schematic), the extracted core halves the unity-gain frequency, because the summing-node and output wiring lowers the feedback factor and loads the outputs. The integration margin stays about the same and the hold margin drops by about 8 degrees. The schematic bench's lowest margin, 65.2 degrees in the hold network at ss with bcs passives, 1.08 V and -40 C, is 78.6 degrees on the extracted core.
+
+The bench was also run once at the other crossings of benches/crossings.toml, with benches/core_crossings.toml (signoff sim benches/core_crossings.toml core_stability -j 2, extracted layout; 91 s of CPU time for the six, extraction included):
+
+| Crossing | pm_deg | Worst case | Largest unity-gain frequency |
+|---|---|---|---|
+| ff_1v08_hot_wcs | 84.2 | path B integrating, chop 1, fast | 85 MHz |
+| ff_1v32_cold_wcs | 82.8 | path B integrating, chop 1, narrow | 118 MHz |
+| ss_1v32_cold | 82.7 | path B integrating, chop 1, narrow | 114 MHz |
+| ss_1v08_hot_bcs | 84.1 | path B integrating, chop 1, narrow | 87 MHz |
+| sf_1v08_cold | 84.9 | path B integrating, chop 1, narrow | 126 MHz |
+| fs_1v08_cold | 83.9 | path B integrating, chop 1, narrow | 138 MHz |
+
+One corner costs about 17 s of CPU time (signoff sim signoff/resonator1.toml core_stability --corner typ took 16.8 s), so the five corners take about 1.5 core-minutes. Not covered: the common-mode loop, whose break lies inside the extracted core; mismatch; and the two well junctions of each sampler's isolbox, which the extracted netlist does not carry (see the isolbox entry under Layout).
+
+**Eight cores in one deck.** The first version instantiated one core for each case and ran all eight together, which took 136 s of CPU time at typ, while one core alone took 3.4 s (copies of the deck run with ngspice). The sparse solver scales badly with the size of the combined matrix. The deck now holds one core and sets the phase, chop and mode sources for each case in turn.
+
+**Blocks around the core.** The sign-off drops every .include of a deck in a configuration of kind analog, and a listed cell without a layout makes a row count as met on the schematic, which fails it. The bias block and the two switch cells are therefore copied into the deck from their xschem netlists by scripts/bench_cells.py (`python3 scripts/bench_cells.py benches/core_stability.sp build/xschem/bias.spice build/xschem/switch_n.spice build/xschem/switch_tg.spice --write`), between two marker lines, and tests/test_bench_cells.py fails when the copies differ from the netlists that make xschem writes. The sign-off notes them as kit devices in no layout. They are schematic, as in every other bench.
