@@ -223,7 +223,7 @@ The picture doc/plots/resonator1_layout.png is made from the built GDS by `$PYTH
 
 **Chopper pins renamed in the schematic.** After the first OTAs' choppers moved to CHOPA, CHOPAB, CHOPB and CHOPBB, with path A's OTA on CHOPA and CHOPAB where it had taken CB and CBB, LVS no longer matched the drawing. The script now maps the OTA pins CH and CHB to the new nets and carries the new ports and channel tracks.
 
-**Load and coupling of the summing nodes.** The first drawing put 231 fF on sumap, 120 fF of it to VSS, and 21 fF from each summing node to its own path's Cs1 bottom plate (topap), an unchopped path from the input and the DAC straight into the integrator (signoff run --only pex, extracted layout). A breakdown by partial extractions showed the capacitor array carrying about 140 fF of sumap, the switches about 47 fF and the OTA about 29 fF. In the array each signal track had a VSS shield 0.65 um away on both sides, and the spines sat 0.3 um apart in the order Ci1 bottom plate, summing node, Ci1 bottom plate of the other side, summing node, Cs1 bottom plate, so the summing node's spine ran 125 um beside topap. The channels now pair the two plates of each capacitor group with a shield only between groups, the spines are reordered as described above, and summing nodes and outputs keep 0.9 um to their neighbours everywhere. In the switches cell the chopper and reset switches are reordered so that the terminals of SP and SN no longer alternate. sumap fell to 151.5 fF (63.0 fF to VSS) and the coupling to topap to 0.4 fF, for 16.6% more area (44612 um2 to 51997 um2). The couplings between the paths (W1AN to W1BP 11.6 fF, sumap to sumbn 8.3 fF) come from neighbouring units of the interleaved array, whose TopMetal1 and metal5 plates face each other 1.6 um apart; only another unit order or a wider pitch would lower them, and neither was tried.
+**Load and coupling of the summing nodes.** The first drawing put 231 fF on sumap, 120 fF of it to VSS, and 21 fF from each summing node to its own path's Cs1 bottom plate (topap), an unchopped path from the input and the DAC straight into the integrator (signoff run --only pex, extracted layout). A breakdown by partial extractions showed the capacitor array carrying about 140 fF of sumap, the switches about 47 fF and the OTA about 29 fF. In the array each signal track had a VSS shield 0.65 um away on both sides, and the spines sat 0.3 um apart in the order Ci1 bottom plate, summing node, Ci1 bottom plate of the other side, summing node, Cs1 bottom plate, so the summing node's spine ran 125 um beside topap. The channels now pair the two plates of each capacitor group with a shield only between groups, the spines are reordered as described above, and summing nodes and outputs keep 0.9 um to their neighbours everywhere. In the switches cell the chopper and reset switches are reordered so that the terminals of SP and SN no longer alternate. sumap fell to 151.5 fF (63.0 fF to VSS) and the coupling to topap to 0.4 fF, for 16.6% more area (44612 um2 to 51997 um2). The couplings between the paths (W1AN to W1BP 11.6 fF, sumap to sumbn 8.3 fF) come from the 28 places where a unit of one path sits beside a unit of the other in the interleaved array. Their metal5 bottom plates are 0.4 um apart, which the kit's 0.6 um enclosure of the MIM by metal5 leaves at the 8.6 um pitch, so no shield fits between them, and a wider pitch would take the area past 20%. An order that gives each half-row to one path (computed from the unit positions, not drawn) cuts these places to 4 but puts the two sides of a path beside each other 16 times instead of 6 and raises each group's xy moment, the term that a saddle-shaped gradient turns into a path mismatch, from 0.9 to 1.75 unit pitches times rows. The interleaved order was kept.
 
 **Shorted shield.** The first VSS spines of the array's shields lay 0.4 um from the outermost signal spine, and the 0.6 um supply strap below the array touched W1AP's spine, so LVS found VSS and W1AP shorted. The shield spines now sit 1.1 um outside.
 
