@@ -191,7 +191,7 @@ Extracted wiring capacitance of the main nodes, each the sum of every wiring cap
 | sumap to suman, sumbp to sumbn | 12.6, 12.4 | 5.3, 5.4 | none |
 | sumap to sumbn, suman to sumbp | 6.5, 6.5 | 8.3, 8.2 | none |
 
-The two paths' clock lines agree within 0.5% (P1 to P2) and 0.4% (P1B to P2B), because each run of a path's tracks in the top cell's channels reads the same backwards with A and B exchanged; an earlier order left P1B 7% above P2B. The wider cells lengthened every clock track, so each clock line carries about 18 fF more than in the first drawing. Path A's summing node sumap carries 1.3% more than path B's sumbp, which changes the settling time constant and not the charge that is transferred. With Ci1 of 880 fF and Cs1 of 150 fF the summing-node load lowers the feedback factor of the integration phase from about 0.84 to about 0.75 (the OTA's input capacitance aside), where the first drawing gave about 0.70. The coupling of each summing node to its own Ci1 bottom plate, about 36 fF, adds to Ci1 and lowers a1 by about 4% in both paths alike. Each OTA drives about 120 fF more on its network side than the estimate. The extracted core's phase margin is in Core stability below.
+The two paths' clock lines agree within 0.5% (P1 to P2) and 0.4% (P1B to P2B), because each run of a path's tracks in the top cell's channels reads the same backwards with A and B exchanged; an earlier order left P1B 7% above P2B. The wider cells lengthened every clock track, so each clock line carries about 18 fF more than in the first drawing. Path A's summing node sumap carries 1.4% more than path B's sumbp, which changes the settling time constant and not the charge that is transferred. With Ci1 of 880 fF and Cs1 of 150 fF the summing-node load lowers the feedback factor of the integration phase from about 0.84 to about 0.75 (the OTA's input capacitance aside), where the first drawing gave about 0.70. The coupling of each summing node to its own Ci1 bottom plate, about 36 fF, adds to Ci1 and lowers a1 by about 4% in both paths alike. Each OTA drives about 120 fF more on its network side than the estimate. The extracted core's phase margin is in Core stability below.
 
 Times of each step on the shared 8-core machine at a load average near 3.5; the same steps under heavier load from other jobs took up to four times as long:
 
@@ -223,7 +223,7 @@ The picture doc/plots/resonator1_layout.png is made from the built GDS by `$PYTH
 
 **Chopper pins renamed in the schematic.** After the first OTAs' choppers moved to CHOPA, CHOPAB, CHOPB and CHOPBB, with path A's OTA on CHOPA and CHOPAB where it had taken CB and CBB, LVS no longer matched the drawing. The script now maps the OTA pins CH and CHB to the new nets and carries the new ports and channel tracks.
 
-**Load and coupling of the summing nodes.** The first drawing put 231 fF on sumap, 120 fF of it to VSS, and 21 fF from each summing node to its own path's Cs1 bottom plate (topap), an unchopped path from the input and the DAC straight into the integrator (signoff run --only pex, extracted layout). A breakdown by partial extractions showed the capacitor array carrying about 140 fF of sumap, the switches about 47 fF and the OTA about 29 fF. In the array each signal track had a VSS shield 0.65 um away on both sides, and the spines sat 0.3 um apart in the order Ci1 bottom plate, summing node, Ci1 bottom plate of the other side, summing node, Cs1 bottom plate, so the summing node's spine ran 125 um beside topap. The channels now pair the two plates of each capacitor group with a shield only between groups, the spines are reordered as described above, and summing nodes and outputs keep 0.9 um to their neighbours everywhere. In the switches cell the chopper and reset switches are reordered so that the terminals of SP and SN no longer alternate. sumap fell to 151.5 fF (63.0 fF to VSS) and the coupling to topap to 0.4 fF, for 16.6% more area (44612 um2 to 51997 um2). The couplings between the paths (W1AN to W1BP 11.6 fF, sumap to sumbn 8.3 fF) come from the 28 places where a unit of one path sits beside a unit of the other in the interleaved array. Their metal5 bottom plates are 0.4 um apart, which the kit's 0.6 um enclosure of the MIM by metal5 leaves at the 8.6 um pitch, so no shield fits between them, and a wider pitch would take the area past 20%. An order that gives each half-row to one path (computed from the unit positions, not drawn) cuts these places to 4 but puts the two sides of a path beside each other 16 times instead of 6 and raises each group's xy moment, the term that a saddle-shaped gradient turns into a path mismatch, from 0.9 to 1.75 unit pitches times rows. The interleaved order was kept.
+**Load and coupling of the summing nodes.** The first drawing put 231 fF on sumap, 120 fF of it to VSS, and 21 fF from each summing node to its own path's Cs1 bottom plate (topap), an unchopped path from the input and the DAC straight into the integrator (signoff run --only pex, extracted layout). A breakdown by partial extractions showed the capacitor array carrying about 140 fF of sumap, the switches about 47 fF and the OTA about 29 fF. In the array each signal track had a VSS shield 0.65 um away on both sides, and the spines sat 0.3 um apart in the order Ci1 bottom plate, summing node, Ci1 bottom plate of the other side, summing node, Cs1 bottom plate, so the summing node's spine ran 125 um beside topap. The channels now pair the two plates of each capacitor group with a shield only between groups, the spines are reordered as described above, and summing nodes and outputs keep 0.9 um to their neighbours everywhere. In the switches cell the chopper and reset switches are reordered so that the terminals of SP and SN no longer alternate. sumap fell to 151.5 fF (63.0 fF to VSS) and the coupling to topap to 0.4 fF, for 16.6% more area (44612 um2 to 51997 um2). The couplings between the paths (W1AN to W1BP 11.6 fF, sumap to sumbn 8.3 fF) come from the 28 places where a unit of one path sits beside a unit of the other in the interleaved array. Their metal5 bottom plates are 0.4 um apart, which the kit's 0.6 um enclosure of the MIM by metal5 leaves at the 8.6 um pitch, so no shield fits between them, and a wider pitch would take the area past 20%. An order that gives each half-row to one path (computed from the unit positions, not drawn) cuts these places to 4 but puts the two sides of a path beside each other 16 times instead of 6 and raises each group's xy moment, the term that a saddle-shaped gradient turns into a path mismatch, from at most 1.2 to 1.75 unit pitches times rows. The interleaved order was kept.
 
 **Shorted shield.** The first VSS spines of the array's shields lay 0.4 um from the outermost signal spine, and the 0.6 um supply strap below the array touched W1AP's spine, so LVS found VSS and W1AP shorted. The shield spines now sit 1.1 um outside.
 
