@@ -235,7 +235,7 @@ The phase pins are held at dc levels. With P2 high path A integrates and path B 
 
 ### Operating point
 
-In a static phase state the summing nodes, the OTA outputs and each OTA's cmfb node have only capacitive paths, and no bench element can reach the summing and cmfb nodes inside the extracted netlist. The bench holds RST and RSTB where the core's own reset switches just conduct. RST is the gate of a diode-connected copy of the summing-node reset device (2 um by 0.13 um NMOS) on 30 nA from a buffered copy of VCMI, and RSTB the gate of a copy of the cmfb reset PMOS (4 um by 0.13 um) on 300 nA from a buffered copy of VBP1, so the switches' conductance follows the corner: about 5e-7 S on each summing node and 6e-6 S on each cmfb node at typ (copies of the devices at 1 to 3 mV in a copy of the typ deck run with ngspice). These pull the summing nodes to VCMI and the cmfb nodes to VBP1 against the 1e10 Ohm node shunts, and, scaled from the 300 nA run below, add less than 0.1 degree at the unity-gain frequency, where each summing node sees about 1.3 pF. The same levels leave each output reset gate near 7e-8 S, which cannot hold the outputs, because with the tail gate at VBP1 each OTA's outputs carry a common-mode current imbalance of 1.7 to 7.6 uA. The outputs are pins, so they get 1 MH inductors to VCM as in the schematic stability bench, and the imbalance flows there. The buffered copies matter: a first version took the diode currents from VCMI and VBP1 themselves, which moved VBP1 enough to raise the core's supply current by 6 uA at typ.
+In a static phase state the summing nodes, the OTA outputs and each OTA's cmfb node have only capacitive paths, and no bench element can reach the summing and cmfb nodes inside the extracted netlist. The bench holds RST and RSTB where the core's own reset switches just conduct. RST is the gate of a diode-connected copy of the summing-node reset device (2 um by 0.13 um NMOS) on 30 nA from a buffered copy of VCMI, and RSTB the gate of a copy of the cmfb reset PMOS (4 um by 0.13 um) on 300 nA from a buffered copy of VBP1, so the switches' conductance follows the corner: about 5e-7 S on each summing node and 6e-6 S on each cmfb node at typ (copies of the devices at 1 to 3 mV in a copy of the typ deck run with ngspice). These pull the summing nodes to VCMI and the cmfb nodes to VBP1 against the 1e10 Ohm node shunts, and, scaled from the 300 nA run below, add less than 0.1 degree at the unity-gain frequency, where each summing node sees about 1.3 pF. The same levels leave each output reset gate at 5e-8 to 7e-8 S, which cannot hold the outputs, because with the tail gate at VBP1 each OTA's outputs carry a common-mode current imbalance of 1.7 to 7.6 uA. The outputs are pins, so they get 1 MH inductors to VCM as in the schematic stability bench, and the imbalance flows there. The buffered copies matter: a first version took the diode currents from VCMI and VBP1 themselves, and with 300 nA on both copies the load on VBP1 raised the core's supply current by 6 uA at typ (a copy of the deck with one case, run with ngspice).
 
 | Corner | Summing nodes from VCMI (mV) | cmfb nodes from VBP1 (mV) | Output imbalance, largest (uA) | Supply current of both OTAs, fast and narrow (uA) |
 |---|---|---|---|---|
@@ -276,6 +276,6 @@ The bench was also run once at the other crossings of benches/crossings.toml, wi
 
 One corner costs about 17 s of CPU time (signoff sim signoff/resonator1.toml core_stability --corner typ took 16.8 s), so the five corners take about 1.5 core-minutes. Not covered: the common-mode loop, whose break lies inside the extracted core; mismatch; and the two well junctions of each sampler's isolbox, which the extracted netlist does not carry (see the isolbox entry under Layout).
 
-**Eight cores in one deck.** The first version instantiated one core for each case and ran all eight together, which took 136 s of CPU time at typ, while one core alone took 3.4 s (copies of the deck run with ngspice). The sparse solver scales badly with the size of the combined matrix. The deck now holds one core and sets the phase, chop and mode sources for each case in turn.
+**Eight cores in one deck.** The first version instantiated one core for each case and ran all eight together, which took 136 s of CPU time at typ, while one core alone took 3.4 s (copies of the deck run with ngspice). The cost grew far faster than the size of the deck. The deck now holds one core and sets the phase, chop and mode sources for each case in turn.
 
 **Blocks around the core.** The sign-off drops every .include of a deck in a configuration of kind analog, and a listed cell without a layout makes a row count as met on the schematic, which fails it. The bias block and the two switch cells are therefore copied into the deck from their xschem netlists by scripts/bench_cells.py (`python3 scripts/bench_cells.py benches/core_stability.sp build/xschem/bias.spice build/xschem/switch_n.spice build/xschem/switch_tg.spice --write`), between two marker lines, and tests/test_bench_cells.py fails when the copies differ from the netlists that make xschem writes. The sign-off notes them as kit devices in no layout. They are schematic, as in every other bench.
