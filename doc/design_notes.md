@@ -261,7 +261,7 @@ Every figure below comes from `signoff run signoff/resonator1.toml` (SIGNOFF PAS
 | fast_hot | 82.9 | 82.9 deg at 93 MHz | 83.9 deg at 88 MHz | 83.3 deg at 57 MHz | 84.0 deg at 54 MHz |
 | slow_cold_bcs | 78.6 | 87.7 deg at 109 MHz | 78.6 deg at 156 MHz | 85.8 deg at 69 MHz | 81.7 deg at 100 MHz |
 
-Each entry is the worse path and chop state of that network and mode. The two paths agree within 0.02 degrees in mirrored cases, and the chop state moves the margin by up to 0.8 degrees. The worst case is a holding path at slow_cold in fast mode, where the hold network's unity-gain frequency rises from 93 MHz at typ to 156 MHz while the integration network's moves little. The Cs2 sampling switch has its highest on-resistance there, which would hide part of Cs2 from the OTA near 150 MHz; no separate run checked this explanation. Against the schematic stability bench at typ (82.8 to 83.7 degrees at 196 to 220 MHz integrating and 94.8 to 95.6 degrees at 192 to 217 MHz holding in fast mode; signoff sim signoff/habra.toml stability --corner typ, schematic), the extracted core halves the unity-gain frequency, because the summing-node and output wiring lowers the feedback factor and loads the outputs. The integration margin stays about the same and the hold margin drops by about 8 degrees. The schematic bench's lowest margin, 65.2 degrees in the hold network at ss with bcs passives, 1.08 V and -40 C, is 78.6 degrees on the extracted core.
+Each entry is the worse path and chop state of that network and mode. The two paths agree within 0.02 degrees in mirrored cases, and the chop state moves the margin by up to 0.8 degrees. The worst case is a holding path at slow_cold in fast mode, where the hold network's unity-gain frequency rises from 93 MHz at typ to 156 MHz while the integration network's moves little. The Cs2 sampling switch has its highest on-resistance there, which would hide part of Cs2 from the OTA near 150 MHz; no separate run checked this explanation. Against the schematic stability bench at typ (82.8 to 83.7 degrees at 196 to 220 MHz integrating and 94.8 to 95.6 degrees at 192 to 217 MHz holding in fast mode; signoff sim signoff/habra.toml stability --corner typ, schematic), the extracted core halves the unity-gain frequency, because the summing-node and output wiring lowers the feedback factor and loads the outputs. The integration margin stays about the same and the hold margin drops by about 8 degrees. The same deck on the core's schematic, which carries no wire loads (a copy of the typ run of `signoff sim signoff/resonator1.toml core_stability --corner typ --schematic` with the inner node names changed, run with ngspice), reads 82.1 degrees at 253 MHz integrating and 96.0 degrees at 218 MHz holding in fast mode, and 81.1 and 92.9 degrees in narrow mode, close to the schematic stability bench, so the change comes from the extracted wiring and not from the bench. The schematic bench's lowest margin, 65.2 degrees in the hold network at ss with bcs passives, 1.08 V and -40 C, is 78.6 degrees on the extracted core.
 
 The bench was also run once at the other crossings of benches/crossings.toml, with benches/core_crossings.toml (signoff sim benches/core_crossings.toml core_stability -j 2, extracted layout; 91 s of CPU time for the six, extraction included):
 
