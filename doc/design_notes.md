@@ -80,7 +80,7 @@ Each integration step of a path, read from its held output 0.9 of a period into 
 
 The image and spur figures are first-order estimates from the block figures, not measurements on a modulator. They leave out the leak, the chop-state differences and everything after the first integrators. The image and SNDR rows of the specification are judged on the model.
 
-**Numerical scatter.** A first version of the deck (fast mode only, 16-edge segments) was run on the nominal circuit at typ with several tolerances. At the project's reltol of 2e-3 one path's held steps scattered by up to 0.7 mV and the skew read 11.6 ps. At 1e-3, 3e-4, 1e-4 and 1e-5 the skew read 1.04, 0.02, 0.11 and 0.14 ps, the gain mismatch 0.023, 0.010, -0.001 and -0.010%, and the instants agreed within 2.5 ps. The deck therefore sets reltol to 3e-4, and its figures resolve about 0.15 ps of skew and 0.02% of gain. A run of both modes takes 12.3 core-minutes at typ.
+**Numerical scatter.** A first version of the deck (fast mode only, 16-edge segments) was run on the nominal circuit at typ with several tolerances. At the project's reltol of 2e-3 one path's held steps scattered by up to 1 mV and the skew read 11.6 ps. At 1e-3, 3e-4, 1e-4 and 1e-5 the skew read 1.04, 0.02, 0.11 and 0.14 ps, the gain mismatch 0.023, 0.010, -0.001 and -0.010%, and the instants agreed within 2.5 ps. The deck therefore sets reltol to 3e-4, and its figures resolve about 0.15 ps of skew and 0.02% of gain. A run of both modes takes 12.3 core-minutes at typ.
 
 **Results.** The tables come from the schematic with fixed-seed mismatch of devices and capacitors: `signoff sim signoff/habra.toml path_mismatch --corner typ --samples 10 -j 2 --out build/signoff/path_mismatch_samples`, where sample N uses seed N. The nominal row comes from the schematic without mismatch: `signoff sim signoff/habra.toml path_mismatch --corner typ`.
 
