@@ -57,8 +57,11 @@ On a Debian machine with the tools listed below on PATH and the kit in $PDK_ROOT
 | xschem | leaf cell netlists |
 | Verilator | the sequencer in co-simulation (through ngspice's vlnggen) |
 | Yosys with read_slang | the sequencer's gate netlist |
+| Magic with the kit's device generators | drawing the first resonator (layout/resonator1.tcl) and its extraction in the sign-off |
+| netgen | LVS of the first resonator in the sign-off |
+| KLayout | DRC of the first resonator in the sign-off |
 | IHP SG13G2 kit in $PDK_ROOT/ihp-sg13g2 | models, standard cells, xschem symbols |
-| Python 3.11 with numpy, scipy and pytest (pinned in requirements.txt) | measurement scripts and their tests |
+| Python 3.11 with numpy, scipy, pytest and the klayout module (pinned in requirements.txt) | measurement scripts and their tests, the layout plot and the isolation test of the drawn samplers |
 
 ## Layout of the repository
 
@@ -67,6 +70,7 @@ On a Debian machine with the tools listed below on PATH and the kit in $PDK_ROOT
 | xschem/ | leaf cells, one .sch and one .sym each |
 | spice/ | resonator1, resonator2 and modulator levels |
 | rtl/ | the sequencer and its co-simulation wrapper |
+| layout/ | the Magic script that draws the first resonator |
 | benches/ | ngspice decks |
 | scripts/ | measurement code |
 | tests/ | tests of the measurement code, with inputs in tests/cases |
