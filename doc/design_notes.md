@@ -66,6 +66,28 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 **Path asymmetry from the first OTA's chopper.** modulator_fast at typ read a mirror image only 22.4 dB below the tone, with the odd path 5.8% below the even one and 8.0 degrees apart from it, and modulator_narrow read 0.603 dB of tone error, because at fs/4 the image falls on the tone (signoff sim of both at typ, schematic, before the fix). A diagnostic copy of the fast deck with the clock, chop, DAC and summing nodes saved was fitted cycle by cycle: stage 2 of both paths matched within 0.2% (a2 = 0.364, c2 x 0.8 V = 0.098), but each first integrator took a charge that depended on its chop state, 0.097 or 0.138 of the input step where 1/6 was meant, with the unchopped part of opposite sign in the two paths. Each first OTA's chopper turned about 400 ps into its integration phase, while the charge of Cs1 was still being dumped and the summing nodes stood up to 0.4 V apart, so the swapped input gates carried signal charge from one summing node to the other. Turning the chopper at the start of the hold phase instead moved the loss there: the OTA was still recovering from the Cs2 charge share when it swapped, and 13% of the input step was lost (image 65.9 dB, tone error 1.16 dB in a trial run). The phase generator now latches each path's chop at the CLK falling edge in the middle of that path's hold phase (outputs CHOPA, CHOPAB, CHOPB and CHOPBB, 6 ns before the hold ends at typ), when the summing nodes are settled and Cs2 has 6 ns left to settle its sample. A trial run of the fast deck with these latches read a1 = 0.164 for the input and 0.165 for the DAC in both paths, 0.13% and 0.09 degrees between the paths, an image 60.0 dB below the tone and 0.032 dB of tone error. The figures of the committed circuit are in the results table of the README.
 
+**Time step lost at slow_hot on the extracted core.** The first sign-off with the extracted first resonator (signoff run signoff/habra.toml --only spec) lost the time step in both slow_hot runs, at 2.92 us in fast mode and at 1.37 us in narrow mode, under the trapezoidal rule with a charge tolerance of 1e-13 C, so eleven rows had no figure there. Copies of the two decks completed with `.options method=gear` at the same tolerance (fast: tone error 0.425 dB, image 51.4 dB; narrow: tone error 0.268 dB), and the fast one also completed under the trapezoidal rule at the default tolerance, in about twice the time. The decks now integrate with gear. A fast copy at typ read 0.261 dB of tone error with gear against 0.270 dB under the trapezoidal rule, and an image of 49.0 dB against 56.2 dB, which is the scatter of a fit near the record's noise floor.
+
+**Start-up rows on the first drawing.** On the extracted core of the first drawing the start-up rows failed although the schematic met them with margin (schematic at typ: 1.9 mV and 0.13% in fast mode). The same sign-off run read these fast-mode figures:
+
+| Corner | valid_cm_fast (mV) | valid_bias_fast (%) | valid_bias_narrow (%) |
+|---|---|---|---|
+| typ | 11.41 | 3.23 | 1.28 |
+| slow_cold | 10.12 | 3.93 | 2.90 |
+| fast_hot | 18.84 | 2.48 | 1.71 |
+
+A copy of the fast deck at typ with the common modes and bias monitors saved showed no settling error at VALID. The first integrators' output common mode wanders by about 5 mV, their input common mode by about 10 mV and the bias monitor currents by about 1.3% at the beat of the tone against fs/4 (357 kHz in fast mode), so the two-cycle averages at VALID and at the end of the run differ by that much. The extraction couples one side of several differential nets far more than the other onto bias and reference lines, which turns the differential signal into a common-mode and bias disturbance (fF, P side against N side):
+
+| Line | Net pair | P side | N side |
+|---|---|---|---|
+| VBP1 | OTA1AP, OTA1AN (path B alike) | 0.1 | 10.1 |
+| VCM | OTA1AP, OTA1AN (path B alike) | 15.8 | 0.1 |
+| VCM | sumap, suman | 0.1 | 10.0 |
+| VDD | sumap, suman | 10.1 | 0.6 |
+| P1 | XA1P, XA1N | 0.1 | 10.9 |
+
+Narrow mode, whose tone sits exactly at fs/4 and has no slow beat, read 3.5 to 4.8 mV. Not fixed on this drawing. The cure is a drawing in which each side of a path is the mirror image of the other, with every line that passes a differential pair passing both of its nets alike.
+
 ## Path mismatch
 
 The path_mismatch bench measures what the two paths of the first resonator do differently, as the model needs it for the image row and the worst-sample SNDR rows. It holds the first resonator, the phase generator and the bias block, with the second resonator and the comparator as loads, connected as in the offset bench. The DAC nodes sit at VCM, so the first integrators see only the input, and reset is released after eight clock cycles. Each run simulates fast mode and then narrow mode with the same mismatch draw (alterparam and reset in one deck), 62 clock cycles each.
