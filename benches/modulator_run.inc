@@ -44,7 +44,10 @@ save xdut.w1ap xdut.w1an xdut.w1bp xdut.w1bn xdut.w2ap xdut.w2an xdut.w2bp xdut.
 save xdut.xres1.sumap xdut.xres1.suman xdut.xres1.sumbp xdut.xres1.sumbn
 save xdut.xres2.sumap xdut.xres2.suman xdut.xres2.sumbp xdut.xres2.sumbn
 save xdut.rst xdut.p1 vmp1#branch vmn1#branch vmp2#branch vmn2#branch
-tran 1n $&tstop
+* steps of at most 0.5 ns: this charge tolerance lies far above the few fC on the comparator's
+* nodes, so steps of up to 1 ns were tried through slow decisions; in a fast run at slow_cold
+* Newton then failed down to the smallest step, and with this bound the run went through
+tran 1n $&tstop 0 0.5n
 
 * power into every supply, reference and bias pin over the record
 let pin = -(v(vdd)*i(vdd) + v(vrefp)*i(vrp) + v(vrefn)*i(vrn) + v(vcm)*i(vcm)) + v(ibias)*(10e-6 - v(ibias)/10e6)
