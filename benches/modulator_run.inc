@@ -21,12 +21,6 @@ xmn2 mn2 xdut.vbn2 0 0 sg13_lv_nmos w=2u l=1u
 * against 0.035 dB, image 54.5 against 54.9 dB) in half the time
 .options klu chgtol=1e-13
 
-* gear integration: with the extracted first resonator both slow_hot runs lost their time step
-* (fast at 2.92 us, narrow at 1.37 us) under the trapezoidal rule; the fast run at slow_hot then
-* completed with gear at this charge tolerance, and with the trapezoidal rule at the default one
-* in about twice the time
-.options method=gear
-
 .csparam fs_hz={fs}
 .csparam bin={tone_bin}
 .csparam amplitude={ampl}

@@ -65,3 +65,43 @@ Findings
      - Can fail start-up at slow_cold.
      - The reset switches hold each integration capacitor's input plate at VCMI and its output plate at VCM, so 0.25 V stands across it at release. The capacitor is never shorted.
      - Built as the fix says. The start-up bench prints the OTA input common mode at VALID against its final value; a project row holds it to 25 mV. signoff sim startup at each corner (schematic): 1.9, 8.1, 2.2 and 4.6 mV at typ, slow_cold, slow_hot and fast_hot. Reaching these took two CMFB fixes found by the same bench (see the design notes): before them slow_cold read 44.7 mV and fast_hot 31 mV.
+
+Findings on the first whole circuit
+-----------------------------------
+
+The first circuit on transistors was read again from its bit streams, its block benches and its CPU record. The table gives each finding (L1 to L5), what was done about it and where it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Fast mode at typ, nominal devices, -6 dBFS at 20.357 MHz: one path's demodulated amplitude 6.0% below the other's and the paths 98 degrees apart, so the mirror image sat 22.3 dB below the tone. In narrow mode, where the image falls on the tone at fs/4, this was the 0.6 dB tone error of function_narrow_typ.
+     - Blocks the image row by 18 dB before any mismatch.
+     - Each first OTA's chopper turned about 400 ps into its integration phase and carried signal charge between the summing nodes, so each path took a charge that depended on its chop state. The phase generator now latches each path's chop at the CLK falling edge in the middle of that path's hold phase (design notes, Whole modulator).
+     - Every modulator bench fits each path's amplitude and phase and the image from its own bits (tests/test_paths.py checks the fit on streams with a known image). The project row image_transistors_fast holds 40 dB at every corner. @L1FIG@
+   * - L2
+     - The chopped first OTA left 0.5 to 0.9 mV of residual offset per path at one sigma, an fs/4 spur up to -55.9 dBFS over five samples at typ.
+     - Blocks sndr_fast in mismatch samples.
+     - Not fixed in this design. A two-stage OTA with its chopper between the stages, so that every device of stage 1 lies inside it, was drawn into a symmetric first resonator, but inside that extracted core its phase margin fell below 60 degrees at three corners (design notes, Budgets not met).
+     - Offset bench, ``signoff sim signoff/habra.toml offset --corner typ --samples 5`` (schematic): the figures above. The miss stands in the design notes, and the model will carry the measured offsets (sndr_mismatch, pending).
+   * - L3
+     - OTA gain 39.6 to 45.5 dB at typ and down to 33.9 dB at the edge of the swing at slow_hot, against 50 dB over +-0.25 V a side.
+     - Eats most of the function and agreement margins.
+     - Not fixed in this design; the two-stage OTA of L2 reads 63.8 dB or more at the edge of the swing at every corner and crossing on the schematic but waits on its phase margin in the extracted core.
+     - Stability bench in every sign-off. @L3FIG@
+   * - L4
+     - The sign-off took 192 core-minutes against 200 before the drawn core, and a CI machine may have two cores and 120 minutes.
+     - Blocks landing on a two-core machine.
+     - The start-up rows are read from the function runs, so the start-up bench is gone. The whole-modulator decks run on KLU with a charge tolerance of 1e-13 C, which halved a fast run at typ with the same figures within the scatter of the measurements, and with steps of at most 0.5 ns, which that tolerance needs to get through slow comparator decisions.
+     - .ci/run prints the CPU time of each bench. @L4FIG@
+   * - L5
+     - At the crossings the comparator needed 1.13 ns for 1 mV at ss with bcs passives and -40 C (budget 1 ns), and the lowest OTA phase margin (65.2 degrees) sat at a crossing rather than at a locked corner.
+     - Minor.
+     - The comparator got 0.3 um devices and a NOR latch after inverters on its X nodes (0.822 ns at that crossing). The phase generator's non-overlap, 181.6 ps at ff with wcs passives, 1.32 V and -40 C, got an rppd in its feedback (213.0 ps). The drawn core's configuration runs core_pm at ss with bcs passives and -40 C as its fifth corner.
+     - Each block's shortest bench at seven crossings (make crossings, schematic), tabulated in the design notes. core_pm at the fifth corner in every sign-off of the drawn core: 78.6 degrees there on the extracted core (design notes, Core stability).
