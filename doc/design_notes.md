@@ -66,7 +66,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 **Path asymmetry from the first OTA's chopper.** modulator_fast at typ read a mirror image only 22.4 dB below the tone, with the odd path 5.8% below the even one and 8.0 degrees apart from it, and modulator_narrow read 0.603 dB of tone error, because at fs/4 the image falls on the tone (signoff sim of both at typ, schematic, before the fix). A diagnostic copy of the fast deck with the clock, chop, DAC and summing nodes saved was fitted cycle by cycle: stage 2 of both paths matched within 0.2% (a2 = 0.364, c2 x 0.8 V = 0.098), but each first integrator took a charge that depended on its chop state, 0.097 or 0.138 of the input step where 1/6 was meant, with the unchopped part of opposite sign in the two paths. Each first OTA's chopper turned about 400 ps into its integration phase, while the charge of Cs1 was still being dumped and the summing nodes stood up to 0.4 V apart, so the swapped input gates carried signal charge from one summing node to the other. Turning the chopper at the start of the hold phase instead moved the loss there: the OTA was still recovering from the Cs2 charge share when it swapped, and 13% of the input step was lost (image 65.9 dB, tone error 1.16 dB in a trial run). The phase generator now latches each path's chop at the CLK falling edge in the middle of that path's hold phase (outputs CHOPA, CHOPAB, CHOPB and CHOPBB, 6 ns before the hold ends at typ), when the summing nodes are settled and Cs2 has 6 ns left to settle its sample. A trial run of the fast deck with these latches read a1 = 0.164 for the input and 0.165 for the DAC in both paths, 0.13% and 0.09 degrees between the paths, an image 60.0 dB below the tone and 0.032 dB of tone error. The figures of the committed circuit are in the results table of the README.
 
-**Time step lost at slow_hot on the extracted core.** The first sign-off with the extracted first resonator (signoff run signoff/habra.toml --only spec) lost the time step in both slow_hot runs, at 2.92 us in fast mode and at 1.37 us in narrow mode, under the trapezoidal rule with a charge tolerance of 1e-13 C, so eleven rows had no figure there. Copies of the two decks completed with `.options method=gear` at the same tolerance (fast: tone error 0.425 dB, image 51.4 dB; narrow: tone error 0.268 dB), and the fast one also completed under the trapezoidal rule at the default tolerance, in about twice the time. The decks now integrate with gear. A fast copy at typ read 0.261 dB of tone error with gear against 0.270 dB under the trapezoidal rule, and an image of 49.0 dB against 56.2 dB, which is the scatter of a fit near the record's noise floor. The next sign-off (.ci/run on a fresh clone of the design with gear) then lost the time step at slow_cold in fast mode, at 2.22 us, where the trapezoidal rule had completed. A copy of that deck stopped there again, every time, with no cause recorded. Two causes were found. The sequencer's input bridge read the loaded clk pin, and a code model's input counts as unconverged when it moves by more than reltol times its value plus abstol, the current tolerance of 1 pA taken as volts, so during the clock's low phase the bridge could hold Newton unconverged; a copy with the bridge on the ideal sources ahead of the 50 Ohm stopped at the same point but named its node (vrefp). The charge tolerance of 1e-13 C lies far above the few fC on the comparator's nodes, so the step control let steps of up to 1 ns into slow comparator decisions. In a shorter case of the same kind (the same deck with a junction gmin of 1e-9 S, stopped at 188 ns during reset, where the comparator's inputs are balanced) the last accepted steps grew from 0.18 to 0.89 ns while the comparator's latch nodes fell by 0.17 V in one step, and Newton then failed at every smaller step down to 1.25e-21 s. With the bridge on the sources and steps of at most 0.5 ns, the slow_cold copy went through its failure point (to 2.3 us in 810 s, against 697 s to 2.22 us before, so about 12% more CPU time). The next sign-off with both changes (.ci/run on a fresh clone) completed all four fast runs and three narrow ones under gear, but the narrow run at slow_cold lost the time step at 5.98 us, again at vrefp. Copies of the four narrow decks under the trapezoidal rule, with both changes, all completed (963 to 1041 s each), and a slow_cold copy under gear with steps of at most 0.25 ns completed in 1355 s. Fast mode therefore keeps gear and narrow mode the trapezoidal rule; the bound of 0.5 ns also lowered the sign-off's CPU time, from 169.6 to 148.3 core-minutes with one run lost in each. The cause at vrefp is not found.
+**Time step lost at slow_hot on the extracted core.** The first sign-off with the extracted first resonator (signoff run signoff/habra.toml --only spec) lost the time step in both slow_hot runs, at 2.92 us in fast mode and at 1.37 us in narrow mode, under the trapezoidal rule with a charge tolerance of 1e-13 C, so eleven rows had no figure there. Copies of the two decks completed with `.options method=gear` at the same tolerance (fast: tone error 0.425 dB, image 51.4 dB; narrow: tone error 0.268 dB), and the fast one also completed under the trapezoidal rule at the default tolerance, in about twice the time. The decks now integrate with gear. A fast copy at typ read 0.261 dB of tone error with gear against 0.270 dB under the trapezoidal rule, and an image of 49.0 dB against 56.2 dB, which is the scatter of a fit near the record's noise floor. The next sign-off (.ci/run on a fresh clone of the design with gear) then lost the time step at slow_cold in fast mode, at 2.22 us, where the trapezoidal rule had completed. A copy of that deck stopped there again, every time, with no cause recorded. Two causes were found. The sequencer's input bridge read the loaded clk pin, and a code model's input counts as unconverged when it moves by more than reltol times its value plus abstol, the current tolerance of 1 pA taken as volts, so during the clock's low phase the bridge could hold Newton unconverged; a copy with the bridge on the ideal sources ahead of the 50 Ohm stopped at the same point but named its node (vrefp). The charge tolerance of 1e-13 C lies far above the few fC on the comparator's nodes, so the step control let steps of up to 1 ns into slow comparator decisions. In a shorter case of the same kind (the same deck with a junction gmin of 1e-9 S, stopped at 188 ns during reset, where the comparator's inputs are balanced) the last accepted steps grew from 0.18 to 0.89 ns while the comparator's latch nodes fell by 0.17 V in one step, and Newton then failed at every smaller step down to 1.25e-21 s. With the bridge on the sources and steps of at most 0.5 ns, the slow_cold copy went through its failure point (to 2.3 us in 810 s, against 697 s to 2.22 us before, so about 12% more CPU time). The next sign-off with both changes (.ci/run on a fresh clone) completed all four fast runs and three narrow ones under gear, but the narrow run at slow_cold lost the time step at 5.98 us, again at vrefp. Copies of the four narrow decks under the trapezoidal rule, with both changes, all completed (963 to 1041 s each), and a slow_cold copy under gear with steps of at most 0.25 ns completed in 1355 s. Fast mode therefore keeps gear and narrow mode the trapezoidal rule; with the bound of 0.5 ns the sign-off took 148.3 core-minutes with one run lost near its end, against 169.6 before with two runs lost, at 2.22 us of 3.24 and at 6.02 us of 6.06. The cause at vrefp is not found.
 
 **Start-up rows on the first drawing.** On the extracted core of the first drawing the start-up rows failed although the schematic met them with margin (schematic at typ: 1.9 mV and 0.13% in fast mode). The same sign-off run read these fast-mode figures:
 
