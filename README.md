@@ -18,26 +18,66 @@ HABRA is a fourth-order switched-capacitor bandpass sigma-delta modulator IP on 
 
 ## Results
 
-Figures from ngspice on the leaf-cell schematics with estimated wire loads (no extracted layout yet), each from a `signoff sim` run of its bench at the corner named, on the design as committed. The sign-off in CI runs every row again and prints its own figures. Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C), fast_hot (ff, 1.32 V, 85 C).
+Figures from ngspice, each from the sign-off run of `.ci/run` on a fresh clone of this design, with the first resonator simulated from its extracted layout (capacitance only) and every other block from its schematic. Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C), fast_hot (ff, 1.32 V, 85 C); core_pm also runs at ss, 1.08 V, -40 C with bcs passives. The margin is the distance of the worst corner from the limit, negative where the row is missed. A missed row stands in signoff/pending with its reason.
 
-| Row | Limit | typ | slow_cold | slow_hot | fast_hot | Run |
-|---|---|---|---|---|---|---|
-| function_fast_typ, function_fast: tone error, fast mode | 0.5 dB at typ, 1 dB | 0.237 | 0.049 | 0.074 | 0.406 | modulator_fast |
-| function_narrow_typ, function_narrow: tone error, narrow mode | 0.5 dB at typ, 1 dB | 0.603, missed (pending) | 0.145 | 0.131 | 0.176 | modulator_narrow |
-| power_fast | 7 mW at typ | 0.898 | 0.699 | 0.765 | 1.114 | modulator_fast |
-| power_narrow | 3 mW at typ | 0.491 | 0.382 | 0.422 | 0.617 | modulator_narrow |
-| ota_pm | 60 deg min | 71.1 | 66.8 | 72.6 | 71.0 | stability |
-| ota_cm_pm | 60 deg min | 89.0 | 84.5 | 88.3 | 88.9 | stability |
-| valid_time | 1 us | 0.789 | 0.789 | 0.789 | 0.789 | startup |
-| valid_cm | 10 mV | 2.71 | 4.01 | 2.80 | 1.54 | startup |
-| valid_bias | 1 % | 0.074 | 0.168 | 0.114 | 0.047 | startup |
-| valid_input_cm (project row) | 25 mV | 1.92 | 8.10 | 2.24 | 4.62 | startup |
-| powerdown | 5 uA at fast_hot | | | | 2.99 | powerdown |
-| headroom | 400 Ohm at slow_cold | | 109.7 | | | headroom |
-| sndr_fast, sndr_narrow, image, agreement_fast, agreement_narrow | | pending | | | | the model and the image bench are not built |
-| logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | pending | | | | the sequencer's own benches and flow are not built |
+| Row | Limit | typ | slow_cold | slow_hot | fast_hot | Margin | Bench |
+|---|---|---|---|---|---|---|---|
+| function_fast_typ | 0.5 dB at typ | 0.279 |  |  |  | 0.221 dB | modulator_fast |
+| function_fast | 1 dB | 0.279 | 0.391 | 0.425 | 0.305 | 0.575 dB | modulator_fast |
+| function_narrow_typ | 0.5 dB at typ | 0.234 |  |  |  | 0.266 dB | modulator_narrow |
+| function_narrow | 1 dB | 0.234 | 0.259 | 0.291 | 0.297 | 0.703 dB | modulator_narrow |
+| image_transistors_fast (project row) | at least 40 dB | 50.4 | 45.8 | 51.5 | 45.4 | 5.4 dB | modulator_fast |
+| power_fast | 7 mW at typ | 0.991 |  |  |  | 6.009 mW | modulator_fast |
+| power_narrow | 3 mW at typ | 0.541 |  |  |  | 2.459 mW | modulator_narrow |
+| ota_pm | at least 60 deg | 71.1 | 66.8 | 72.6 | 71.0 | 6.8 deg | stability |
+| ota_cm_pm | at least 60 deg | 89.0 | 84.5 | 88.3 | 88.9 | 24.5 deg | stability |
+| valid_time_fast | 1 us | 0.622 | 0.622 | 0.622 | 0.622 | 0.378 us | modulator_fast |
+| valid_time_narrow | 1 us | 0.789 | 0.789 | 0.789 | 0.789 | 0.211 us | modulator_narrow |
+| valid_cm_fast | 10 mV | 13.75 (missed) | 8.57 | 18.82 (missed) | 19.17 (missed) | -9.17 mV | modulator_fast |
+| valid_cm_narrow | 10 mV | 1.92 | 4.59 | 5.35 | 1.79 | 4.65 mV | modulator_narrow |
+| valid_bias_fast | 1 % | 2.95 (missed) | 3.87 (missed) | 3.08 (missed) | 2.27 (missed) | -2.87 % | modulator_fast |
+| valid_bias_narrow | 1 % | 2.87 (missed) | 4.69 (missed) | 1.31 (missed) | 1.80 (missed) | -3.69 % | modulator_narrow |
+| valid_input_cm_fast (project row) | 25 mV | 5.93 | 14.41 | 20.18 | 9.36 | 4.82 mV | modulator_fast |
+| valid_input_cm_narrow (project row) | 25 mV | 14.41 | 9.02 | 3.41 | 7.15 | 10.59 mV | modulator_narrow |
+| powerdown | 5 uA at fast_hot |  |  |  | 3.08 | 1.92 uA | powerdown |
+| headroom | 400 Ohm at slow_cold |  | 109.7 |  |  | 290.3 Ohm | headroom |
+| core_pm (first resonator, extracted) | at least 60 deg | 83.3 | 78.4 | 84.7 | 82.9 | 18.4 deg | core_stability |
 
-Rows not yet met or not yet built are listed with their reasons in signoff/pending, which CI prints. The CPU time of the sign-off is printed by `.ci/run`: `.ci/run` on a fresh clone of this design's commit (before this paragraph was updated) took 192.3 core-minutes in 29.9 minutes on 8 cores, inside the plan's budget of 200, and gave the same figures as the table. A single whole-modulator run is still over its budget of 10 core-minutes (design notes, Budgets not met).
+The start-up rows valid_cm_fast, valid_bias_fast and valid_bias_narrow are missed on the extracted core, although the schematic meets them (2.14 mV, 0.106% and 0.019% at typ, signoff sim modulator_fast modulator_narrow --corner typ --schematic). The first drawing couples one side of several differential nets onto the bias and reference lines far more than the other, so the tone's beat against fs/4 moves the common mode and the bias at VALID (design notes, Whole modulator). The rows of the model, of the image and of the sequencer's own benches are not built yet and are listed in signoff/pending.
+
+### Schematic and extracted core
+
+Each pair of figures comes from the same bench at typ, nominal devices. The extracted column comes from the sign-off above and from `signoff sim signoff/habra.toml offset path_mismatch --corner typ`; the schematic column from `signoff sim signoff/habra.toml modulator_fast modulator_narrow offset --corner typ --schematic` and, for the path mismatch and core_pm, from the runs in the design notes (Path mismatch, Core stability).
+
+| Figure | Schematic | Extracted | Run |
+|---|---|---|---|
+| core_pm, worst network and mode | 81.1 deg | 83.3 deg | core_stability |
+| tone error, fast mode | 0.032 dB | 0.279 dB | modulator_fast |
+| tone error, narrow mode | 0.041 dB | 0.234 dB | modulator_narrow |
+| image below the tone, fast mode | 46.4 dB | 50.4 dB | modulator_fast |
+| path gain, B against A, fast and narrow | +0.015%, +0.003% | -0.18%, -0.37% | path_mismatch, nominal |
+| sampling skew, B against A, fast and narrow | +0.01 ps, +0.14 ps | +0.97 ps, -0.91 ps | path_mismatch, nominal |
+| residual offset at the loop input, paths A and B, fast | +0.008 mV, +0.001 mV | 0.31 mV, 2.98 mV | path_mismatch, nominal |
+| residual offset, paths A and B, and fs/4 spur | 0.000 mV, 0.000 mV, below -200 dBFS | 0.548 mV, 2.482 mV, -50.0 dBFS | offset, nominal |
+
+### CPU time
+
+The sign-off took 148.3 core-minutes of CPU time in 28.5 minutes on 8 cores, inside the plan's budget of 200 core-minutes, in the `.ci/run` of the design before narrow mode moved to the trapezoidal rule (commit a34cebd), whose narrow run at slow_cold lost its time step near its end. By bench:
+
+| Bench or step | Processes | Core-minutes |
+|---|---|---|
+| habra: modulator_narrow | 4 | 71.4 |
+| habra: modulator_fast | 4 | 66.8 |
+| habra: stability | 4 | 5.0 |
+| resonator1: core_stability | 5 | 1.9 |
+| habra: powerdown | 1 | 1.5 |
+| python3 | 11 | 0.5 |
+| klayout.bin | 3 | 0.5 |
+| run: headroom | 1 | 0.2 |
+| habra: headroom | 1 | 0.2 |
+| magicdnull | 3 | 0.1 |
+| faults, netgenexec, xschem, make, sh | 9 | 0.0 |
+| whole command | | 148.3 |
 
 ## Set up and test
 
