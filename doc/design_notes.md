@@ -258,7 +258,7 @@ These block and run budgets of the plan are missed by the first cut. None of the
 
 **Chopped residual offset.** The offset bench reads 0.5 to 0.9 mV of residual offset per path at one sigma and fs/4 spurs from -70.8 to -55.9 dBFS over five mismatch samples at typ (signoff sim offset --samples 5, schematic), against a spur under -70 dBFS at 3 sigma. The cause is not found yet; candidates are charge injection of the input chopper switches into the input pair's gates and mismatch of the chopper at the folding nodes.
 
-**Two-stage OTA, not yet in the design.** For the gain and the residual offset above, a two-stage first OTA was designed: the folded cascode as stage 1, its chopper moved between the folding cascode's outputs (a1, a2) and the gates of a Miller-compensated PMOS stage 2 (b1, b2), so that every device of stage 1 lies inside the chopper. On its schematic the stability bench reads a differential margin of 68.3 degrees and a common-mode margin of 72.5 degrees at slow_cold (signoff sim signoff/habra.toml stability --corner slow_cold), at least 63.8 and 67.8 degrees at the seven crossings, the lower differential margin at ss with bcs passives, 1.08 V and 85 C, and at least 63.8 dB of gain at the edge of the swing there (signoff sim benches/crossings.toml stability, with the stability bench added to that file). In a first resonator redrawn around it, each side the mirror image of the other, the sign-off of the drawn core read core_pm of 61.7 degrees at typ, 49.8 at slow_cold, 66.1 at slow_hot, 54.7 at fast_hot and 46.6 at ss with bcs passives and -40 C (signoff run signoff/resonator1.toml on that drawing, extracted), so three corners miss 60 degrees. In copies of the worst deck, removing the extracted wiring capacitance of path A's OTA raised its margin to 61.6 degrees, removing only the 70.6 fF on a1, a2, b1 and b2 raised it to 57.2 degrees, and doubling the width of the stage 1 chopper's devices raised it to 51.5 degrees. The chopper's on-resistance between stage 1 and the Miller node, with the capacitance of the folding-cascode outputs, puts a pole near the unity-gain frequency, and the drawn wiring moves that pole down. Not fixed: the design keeps the folded cascode until the two-stage cell meets its margin inside the extracted core.
+**Two-stage OTA, not yet in the design.** For the gain and the residual offset above, a two-stage first OTA was designed: the folded cascode as stage 1, its chopper moved between the folding cascode's outputs (a1, a2) and the gates of a Miller-compensated PMOS stage 2 (b1, b2), so that every device of stage 1 lies inside the chopper. On its schematic the stability bench reads a differential margin of 68.3 degrees and a common-mode margin of 72.5 degrees at slow_cold (signoff sim signoff/habra.toml stability --corner slow_cold), at least 63.8 and 67.8 degrees at the seven crossings, the lower differential margin at ss with bcs passives, 1.08 V and 85 C, and at least 63.8 dB of gain at the edge of the swing there (signoff sim benches/crossings.toml stability, with the stability bench added to that file). In a first resonator redrawn around it, each side the mirror image of the other, the sign-off of the drawn core read core_pm of 61.7 degrees at typ, 49.8 at slow_cold, 66.1 at slow_hot, 54.7 at fast_hot and 46.6 at ss with bcs passives and -40 C (signoff run signoff/resonator1.toml on that drawing, extracted), so three corners miss 60 degrees. The same bench on that core's schematic read 76.5, 65.6, 81.3, 67.8 and 67.6 degrees (copies of the --schematic runs with the inner node names changed), so the drawing costs 13 to 21 degrees. In copies of the worst deck, removing all extracted wiring gave 71.1 degrees, removing only the wiring of path A's OTA 61.6 degrees, removing only the 70.6 fF on a1, a2, b1 and b2 57.2 degrees, and doubling the width of the stage 1 chopper's devices gave 51.5 degrees. The drawing puts 143.6 fF on each summing node, 185 fF on each output and 27 fF on each stage 2 gate, where the stability bench assumes 12 fF and 25 fF, and the chopper's on-resistance between stage 1 and the Miller node adds a pole near the unity-gain frequency with the folding-cascode outputs' capacitance. No redraw in that floorplan reaches 60 degrees at the fifth corner, so the compensation must be sized for the drawn loads. The same drawing read 0.006 and 0.007 mV of nominal offset at typ and 0.022 and 0.019 mV at slow_cold, with every mirrored pair of couplings within 0.08 fF (signoff sim signoff/habra.toml offset, extracted), but with mismatch the fs/4 spur over ten samples reached -57.6 dBFS at typ and -43.8 dBFS at slow_cold (-52.6 and -37.7 dBFS at 3 sigma; offset --samples 10), so the residual offset of the two-stage cell misses the budget as well and comes from device mismatch in the OTA and its choppers, not from the drawing. Not fixed: the design keeps the folded cascode.
 
 **OTA noise.** No bench measures the OTA's input noise yet; the model bench will take its .noise density.
 
