@@ -88,7 +88,7 @@ The first circuit on transistors was read again from its bit streams, its block 
    * - L2
      - The chopped first OTA left 0.5 to 0.9 mV of residual offset per path at one sigma, an fs/4 spur up to -55.9 dBFS over five samples at typ.
      - Blocks sndr_fast in mismatch samples.
-     - Not fixed in this design. A two-stage OTA with its chopper between the stages, so that every device of stage 1 lies inside it, was drawn into a symmetric first resonator, but inside that extracted core its phase margin fell below 60 degrees at three corners (design notes, Budgets not met).
+     - Not fixed in this design. A two-stage OTA with its chopper between the stages, so that every device of stage 1 lies inside it, was drawn into a symmetric first resonator, but inside that extracted core its phase margin fell below 60 degrees at three corners, and with mismatch its fs/4 spur still reached -52.6 dBFS at typ and -37.7 dBFS at slow_cold at 3 sigma over ten samples (design notes, Budgets not met).
      - Offset bench, ``signoff sim signoff/habra.toml offset --corner typ --samples 5`` (schematic): the figures above. The miss stands in the design notes, and the model will carry the measured offsets (sndr_mismatch, pending).
    * - L3
      - OTA gain 39.6 to 45.5 dB at typ and down to 33.9 dB at the edge of the swing at slow_hot, against 50 dB over +-0.25 V a side.
