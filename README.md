@@ -62,22 +62,22 @@ Each pair of figures comes from the same bench at typ, nominal devices. The extr
 
 ### CPU time
 
-The sign-off took 148.3 core-minutes of CPU time in 28.5 minutes on 8 cores, inside the plan's budget of 200 core-minutes, in the `.ci/run` of the design before narrow mode moved to the trapezoidal rule (commit a34cebd), whose narrow run at slow_cold lost its time step near its end. By bench:
+The sign-off took 129.7 core-minutes of CPU time in 19.5 minutes on 8 cores in the `.ci/run` of this design on a fresh clone (commit 6714b83, the same circuits and benches as now), inside the plan's budget of 200 core-minutes. By bench:
 
 | Bench or step | Processes | Core-minutes |
 |---|---|---|
-| habra: modulator_narrow | 4 | 71.4 |
-| habra: modulator_fast | 4 | 66.8 |
-| habra: stability | 4 | 5.0 |
+| habra: modulator_fast | 4 | 62.9 |
+| habra: modulator_narrow | 4 | 58.4 |
+| habra: stability | 4 | 3.4 |
 | resonator1: core_stability | 5 | 1.9 |
-| habra: powerdown | 1 | 1.5 |
-| python3 | 11 | 0.5 |
+| habra: powerdown | 1 | 1.4 |
+| python3 | 12 | 0.6 |
 | klayout.bin | 3 | 0.5 |
 | run: headroom | 1 | 0.2 |
 | habra: headroom | 1 | 0.2 |
-| magicdnull | 3 | 0.1 |
-| faults, netgenexec, xschem, make, sh | 9 | 0.0 |
-| whole command | | 148.3 |
+| magicdnull | 2 | 0.1 |
+| bash, faults, netgenexec, make, sh | 8 | 0.0 |
+| whole command | | 129.7 |
 
 ## Set up and test
 
