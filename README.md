@@ -86,7 +86,7 @@ On a Debian machine with the tools listed below on PATH and the kit in $PDK_ROOT
     .ci/run
     make test
 
-`.ci/run` installs the pinned Python packages into build/venv and any missing system package, then runs `make test`, which builds the netlists, the co-simulation library and the sequencer's gate netlist, runs the Python tests and then `signoff run signoff/habra.toml`. It prints signoff/pending and the CPU time of the sign-off run.
+`.ci/run` installs the pinned Python packages into build/venv and any missing system package, then runs `make test`, which builds the netlists, the co-simulation library and the sequencer's gate netlist, runs the Python tests and then `signoff run` on each configuration in signoff/ (habra.toml and resonator1.toml). It prints signoff/pending, the CPU time of the sign-off by bench and one verdict for each configuration.
 
 ## Required tools
 
