@@ -99,7 +99,7 @@ The first circuit on transistors was read again from its bit streams, its block 
      - The sign-off took 192 core-minutes against 200 before the drawn core, and a CI machine may have two cores and 120 minutes.
      - Blocks landing on a two-core machine.
      - The start-up rows are read from the function runs, so the start-up bench is gone. The whole-modulator decks run on KLU with a charge tolerance of 1e-13 C, which halved a fast run at typ with the same figures within the scatter of the measurements, and with steps of at most 0.5 ns, which that tolerance needs to get through slow comparator decisions.
-     - .ci/run prints the CPU time of each bench. The sign-off took 129.7 core-minutes in 19.5 minutes on 8 cores in .ci/run on a fresh clone (README, CPU time).
+     - .ci/run prints the CPU time of each bench. The sign-off took 129.7 and 166.5 core-minutes in two runs of .ci/run on fresh clones of the same design (README, CPU time).
    * - L5
      - At the crossings the comparator needed 1.13 ns for 1 mV at ss with bcs passives and -40 C (budget 1 ns), and the lowest OTA phase margin (65.2 degrees) sat at a crossing rather than at a locked corner.
      - Minor.

@@ -62,22 +62,22 @@ Each pair of figures comes from the same bench at typ, nominal devices. The extr
 
 ### CPU time
 
-The sign-off took 129.7 core-minutes of CPU time in 19.5 minutes on 8 cores in the `.ci/run` of this design on a fresh clone (commit 6714b83, the same circuits and benches as now), inside the plan's budget of 200 core-minutes. By bench:
+Two runs of `.ci/run` on fresh clones of this design, with the same circuits and benches and identical figures, took 129.7 core-minutes in 19.5 minutes (commit 6714b83) and 166.5 core-minutes in 24.1 minutes (commit 85b1b36) on this machine's 8 cores, both inside the plan's budget of 200 core-minutes; the CPU time of the same runs varies by about a quarter from one run to the next. By bench, in the second run:
 
 | Bench or step | Processes | Core-minutes |
 |---|---|---|
-| habra: modulator_fast | 4 | 62.9 |
-| habra: modulator_narrow | 4 | 58.4 |
-| habra: stability | 4 | 3.4 |
-| resonator1: core_stability | 5 | 1.9 |
-| habra: powerdown | 1 | 1.4 |
-| python3 | 12 | 0.6 |
+| habra: modulator_fast | 4 | 81.0 |
+| habra: modulator_narrow | 4 | 75.5 |
+| habra: stability | 4 | 4.1 |
+| resonator1: core_stability | 5 | 2.2 |
+| habra: powerdown | 1 | 1.8 |
+| python3 | 12 | 0.7 |
 | klayout.bin | 3 | 0.5 |
 | run: headroom | 1 | 0.2 |
 | habra: headroom | 1 | 0.2 |
-| magicdnull | 2 | 0.1 |
-| bash, faults, netgenexec, make, sh | 8 | 0.0 |
-| whole command | | 129.7 |
+| magicdnull | 3 | 0.1 |
+| faults, xschem, make, sh | 8 | 0.0 |
+| whole command | | 166.5 |
 
 ## Set up and test
 

@@ -252,7 +252,7 @@ The comparator rows were run after the changes in the comparator entries above. 
 
 These block and run budgets of the plan are missed by the first cut. None of them is a row of the specification; the rows they feed are listed with their figures in the README.
 
-**Run time.** A whole-modulator run took 19 to 24 core-minutes on the schematic (signoff sim of modulator_fast and modulator_narrow at each corner, one ngspice thread each), against 10. With the extracted core, KLU, the charge tolerance of 1e-13 C and the step bound of 0.5 ns, the four fast runs of the sign-off took 62.9 core-minutes and the four narrow runs 58.4, about 15 each, still over 10, and the whole sign-off 129.7 core-minutes against 200 (.ci/run on a fresh clone, commit 6714b83). Each clock cycle costs many Newton iterations over every PSP device of the modulator. A reltol of 2e-3 cut the run by a third; gear integration and looser trtol and vntol gave no useful gain in trials. The benches already save only the nodes that their figures use.
+**Run time.** A whole-modulator run took 19 to 24 core-minutes on the schematic (signoff sim of modulator_fast and modulator_narrow at each corner, one ngspice thread each), against 10. With the extracted core, KLU, the charge tolerance of 1e-13 C and the step bound of 0.5 ns, the four fast runs of the sign-off took 62.9 core-minutes and the four narrow runs 58.4, about 15 each, still over 10, and the whole sign-off 129.7 core-minutes against 200 (.ci/run on a fresh clone, commit 6714b83). A second .ci/run of the same design (commit 85b1b36) gave the same figures in 81.0, 75.5 and 166.5 core-minutes, so the CPU time of one run varies by about a quarter. Each clock cycle costs many Newton iterations over every PSP device of the modulator. A reltol of 2e-3 cut the run by a third; gear integration and looser trtol and vntol gave no useful gain in trials. The benches already save only the nodes that their figures use.
 
 **OTA gain.** The stability bench reads 43.7 dB of differential gain at the centre and 39.6 dB at the edge of the swing at typ, and down to 41.3 dB and 33.9 dB at slow_hot (signoff sim stability at each corner, schematic), against 50 dB over +-0.25 V a side. The cascodes were kept short (0.3 um PMOS, 0.5 um NMOS) for the folding-node pole above, which limits the output resistance. The plan asks for about 40 dB for the narrow mode's oversampling ratio, so the function rows still pass; the model will carry the measured gain.
 
