@@ -18,7 +18,7 @@ HABRA is a fourth-order switched-capacitor bandpass sigma-delta modulator IP on 
 
 ## Results
 
-Figures from ngspice, each from the sign-off run of `.ci/run` on a fresh clone of this design, with the first resonator simulated from its extracted layout (capacitance only) and every other block from its schematic. Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C), fast_hot (ff, 1.32 V, 85 C); core_pm also runs at ss, 1.08 V, -40 C with bcs passives. The margin is the distance of the worst corner from the limit, negative where the row is missed. A missed row stands in signoff/pending with its reason.
+Figures from ngspice, each from the sign-off run of `.ci/run` on a fresh clone of this design, with the first resonator simulated from its extracted layout (capacitance only) and every other block from its schematic. Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C), fast_hot (ff, 1.32 V, 85 C); core_pm also runs at ss, 1.08 V, -40 C with bcs passives. The stability and headroom benches hold no first resonator, so ota_pm, ota_cm_pm and headroom are schematic figures. The margin is the distance of the worst corner from the limit, negative where the row is missed. A missed row stands in signoff/pending with its reason.
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_hot | Margin | Bench |
 |---|---|---|---|---|---|---|---|

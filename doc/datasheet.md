@@ -2,7 +2,7 @@
 
 HABRA is a fourth-order switched-capacitor bandpass sigma-delta modulator for a duty-cycled IF receiver on IHP SG13G2. It converts a differential IF of 0.8 V peak differential full scale into a 1-bit stream at fs with its noise notch at fs/4. The loop is a second-order lowpass loop mapped by z^-1 -> -z^-2 and built as two interleaved paths at fs/2, each a pair of chopped integrators, sharing the input, the references and one comparator. The first OTA of each path is chopper-stabilised so that its offset leaves the band.
 
-Every figure below names the run that produced it. Figures marked schematic come from ngspice on the leaf-cell schematics with estimated wire loads; nothing here comes from an extracted layout, and the real-number model that will give the SNDR and image figures is not built yet.
+Every figure below names the run that produced it and says whether it comes from the extracted layout of the first resonator (capacitance only, every other block from its schematic) or from the schematics alone. The real-number model that will give the SNDR and image figures is not built yet.
 
 ## Operating conditions
 
@@ -38,43 +38,46 @@ EN passes a two-flop synchroniser. The sequencer then holds the resonators in re
 
 ## Measured figures
 
-Each figure comes from a `signoff sim` run of the named bench at the named corner, on the schematics (no extracted layout). Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C), fast_hot (ff, 1.32 V, 85 C).
+The specification rows come from the sign-off of `.ci/run` on a fresh clone of the design (commit 19c905a), with the first resonator's extracted layout. Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C), fast_hot (ff, 1.32 V, 85 C). The stability and headroom benches hold no first resonator, so their figures are schematic.
 
 ### Specification rows
 
 | Parameter | Limit | typ | slow_cold | slow_hot | fast_hot | Bench |
 |---|---|---|---|---|---|---|
-| Tone error, fast mode, -6 dBFS at 20.357 MHz | 0.5 dB at typ, 1 dB | 0.237 | 0.049 | 0.074 | 0.406 | modulator_fast |
-| Tone error, narrow mode, -6 dBFS at 10.7 MHz | 0.5 dB at typ, 1 dB | 0.603, missed (pending) | 0.145 | 0.131 | 0.176 | modulator_narrow |
-| Power, fast mode, tone applied (mW) | 7 at typ | 0.898 | 0.699 | 0.765 | 1.114 | modulator_fast |
-| Power, narrow mode, tone applied (mW) | 3 at typ | 0.491 | 0.382 | 0.422 | 0.617 | modulator_narrow |
-| OTA phase margin, worst case (deg) | 60 min | 71.1 | 66.8 | 72.6 | 71.0 | stability |
-| OTA common-mode phase margin, worst case (deg) | 60 min | 89.0 | 84.5 | 88.3 | 88.9 | stability |
-| VALID after EN, CNT = 3, fast / narrow (us) | 1 | 0.622 / 0.789 | 0.622 / 0.789 | 0.622 / 0.789 | 0.622 / 0.789 | startup |
-| Output common-mode error at VALID (mV) | 10 | 2.71 | 4.01 | 2.80 | 1.54 | startup |
-| Bias error at VALID (%) | 1 | 0.074 | 0.168 | 0.114 | 0.047 | startup |
-| Power-down current, bias source on (uA) | 5 at fast_hot | | | | 2.99 | powerdown |
-| Sampler on-resistance over VCM +- 0.4 V (Ohm) | 400 at slow_cold | | 109.7 | | | headroom |
+| Tone error, fast mode, -6 dBFS at 20.357 MHz (dB) | 0.5 at typ, 1 | 0.279 | 0.391 | 0.425 | 0.305 | modulator_fast, extracted |
+| Tone error, narrow mode, -6 dBFS at 10.7 MHz (dB) | 0.5 at typ, 1 | 0.234 | 0.259 | 0.291 | 0.297 | modulator_narrow, extracted |
+| Image below the tone, fast mode (dB, project row) | 40 min | 50.4 | 45.8 | 51.5 | 45.4 | modulator_fast, extracted |
+| Power, fast mode, tone applied (mW) | 7 at typ | 0.991 | 0.775 | 0.845 | 1.229 | modulator_fast, extracted |
+| Power, narrow mode, tone applied (mW) | 3 at typ | 0.541 | 0.424 | 0.464 | 0.678 | modulator_narrow, extracted |
+| OTA phase margin, worst case (deg) | 60 min | 71.1 | 66.8 | 72.6 | 71.0 | stability, schematic |
+| OTA common-mode phase margin, worst case (deg) | 60 min | 89.0 | 84.5 | 88.3 | 88.9 | stability, schematic |
+| First OTAs' phase margin inside the first resonator (deg) | 60 min | 83.3 | 78.4 | 84.7 | 82.9 | core_stability, extracted; 78.6 at ss, 1.08 V, -40 C, bcs passives |
+| VALID after EN, CNT = 3, fast / narrow (us) | 1 | 0.622 / 0.789 | 0.622 / 0.789 | 0.622 / 0.789 | 0.622 / 0.789 | modulator benches, extracted |
+| Output common-mode error at VALID, fast / narrow (mV) | 10 | 13.75 / 1.92 | 8.57 / 4.59 | 18.82 / 5.35 | 19.17 / 1.79 | modulator benches, extracted; fast missed (pending) |
+| Bias error at VALID, fast / narrow (%) | 1 | 2.95 / 2.87 | 3.87 / 4.69 | 3.08 / 1.31 | 2.27 / 1.80 | modulator benches, extracted; missed (pending) |
+| Power-down current, bias source on (uA) | 5 at fast_hot | | | | 3.08 | powerdown, extracted |
+| Sampler on-resistance over VCM +- 0.4 V (Ohm) | 400 at slow_cold | | 109.7 | | | headroom, schematic |
 | Peak SNDR, fast / narrow; image rejection | 54 / 66 dB; 40 dB | not yet measured | | | | the model and image benches are not built |
 
 ### Design figures
 
 | Parameter | Value | Bench |
 |---|---|---|
-| OTA input common mode error at VALID (project row, 25 mV) | 1.9 mV typ, 8.1 mV slow_cold, 2.2 mV slow_hot, 4.6 mV fast_hot | startup |
-| Bias error at reset release | 2.25% typ, 0.76% slow_cold, 1.98% slow_hot, 2.87% fast_hot | startup |
-| Peak integrator outputs at -6 dBFS, fast mode, typ | w1 0.387 V, w2 0.206 V differential | modulator_fast |
-| OTA differential gain, centre / swing edge | 43.7 / 39.6 dB typ, down to 41.3 / 33.9 dB at slow_hot | stability |
-| OTA supply current, stage 1 / stage 2 | 161 / 82 uA fast mode, 82 / 42 uA narrow mode, typ | stability |
-| Residual offset per path after chopping, five mismatch samples | 0.47 mV (path A) and 0.85 mV (path B) standard deviation; fs/4 spur -70.8 to -55.9 dBFS | offset, typ |
-| Comparator decision for 1 mV | 1.105 ns at slow_cold | comparator |
+| OTA input common-mode error at VALID, fast / narrow (project rows, 25 mV) | 5.93 / 14.41 mV typ, 14.41 / 9.02 slow_cold, 20.18 / 3.41 slow_hot, 9.36 / 7.15 fast_hot | modulator benches, extracted, sign-off above |
+| Bias error at reset release, fast / narrow | 1.91 / 2.39% typ, 1.40 / 1.53% slow_cold, 2.06 / 2.20% slow_hot, 1.37 / 1.33% fast_hot | modulator benches, extracted, sign-off above |
+| Peak integrator outputs at -6 dBFS, fast mode, typ | w1 0.414 V, w2 0.252 V differential | modulator_fast, extracted, sign-off above |
+| OTA differential gain, centre / lowest at the swing edge | 43.7 / 39.6 dB typ, 41.3 / 33.9 dB slow_hot | stability, schematic, sign-off above |
+| OTA supply current, stage 1 / stage 2 | 161 / 82 uA fast mode, 82 / 42 uA narrow mode, typ | stability, schematic, sign-off above |
+| Residual offset per path after chopping, nominal devices | 0.548 mV (path A), 2.482 mV (path B), fs/4 spur -50.0 dBFS at typ | signoff sim offset --corner typ, extracted |
+| Residual offset per path at the loop input, ten mismatch samples | 0.63 mV rms per path in fast mode, largest 1.33 mV; fs/4 spur estimates up to -54.8 dBFS | signoff sim path_mismatch --corner typ --samples 10, schematic (design notes, Path mismatch) |
+| Comparator decision for 1 mV | 0.829 ns at slow_cold | signoff sim comparator at slow_cold, schematic |
 
 ## Plots
 
 ![Bit-stream spectra at typ](plots/spectrum_typ.png)
 
-The spectra are those of the 224 samples that the function rows judge (schematic, signoff sim modulator_fast and modulator_narrow at typ, the runs of the table above). A 224-sample record resolves the band in only a few bins, so these plots show the tone and the noise shaping, not the SNDR.
+The spectra are those of the 224 samples that the function rows judge (sign-off above, typ, first resonator extracted), drawn by scripts/plot_datasheet.py. A 224-sample record resolves the band in only a few bins, so these plots show the tone and the noise shaping, not the SNDR.
 
 ![Sampler on-resistance at slow_cold](plots/headroom_slow_cold.png)
 
-The sampler's on-resistance across VCM +- 0.4 V at slow_cold (schematic, signoff sim headroom at slow_cold, the run of the table above).
+The sampler's on-resistance across VCM +- 0.4 V at slow_cold (schematic, the headroom run of the sign-off above).
