@@ -21,6 +21,11 @@ xmn2 mn2 xdut.vbn2 0 0 sg13_lv_nmos w=2u l=1u
 * against 0.035 dB, image 54.5 against 54.9 dB) in half the time
 .options klu chgtol=1e-13
 
+* gear integration in both modes: under the trapezoidal rule a fast run at slow_hot lost its time
+* step on the extracted first resonator, and narrow runs lost it at slow_hot (1.77 us) on the
+* present drawing, and at typ and fast_hot with the rule damped (xmu=0.4); with gear all eight complete
+.options method=gear
+
 .csparam fs_hz={fs}
 .csparam bin={tone_bin}
 .csparam amplitude={ampl}

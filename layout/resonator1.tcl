@@ -39,7 +39,10 @@ proc net_width {net} {
 # spines and channels, to keep their load and coupling low
 set wide_nets {SP SN INP INN WP WN sumap suman sumbp sumbn W1AP W1AN W1BP W1BN
     OTA1AP OTA1AN OTA1BP OTA1BN}
+# wider gaps between named neighbours, set by a block before it is built
+set extra_gap {}
 proc net_gap {previous net {gap 0.3}} {
+    if {[dict exists $::extra_gap "$previous $net"]} {return [dict get $::extra_gap "$previous $net"]}
     if {$previous in $::wide_nets || $net in $::wide_nets} {return 0.9}
     return $gap
 }
@@ -281,12 +284,16 @@ proc cap_terminals {size cx cy top bottom} {
 }
 
 # tracks of one channel: nets wired up from the row below first, then nets wired
-# down from the row above, with a gap between so that their straps never meet
-proc channel_plan {up down} {
+# down from the row above, with a gap between so that their straps never meet;
+# each group's tracks follow the order given for it, then the order of the terminals
+proc channel_plan {up down {order {}}} {
     set tracks {}
     set y 0.45
     foreach group {up down} {
         set nets {}
+        if {[dict exists $order $group]} {
+            foreach net [dict get $order $group] {lappend nets $net}
+        }
         foreach terminal [set $group] {
             set net [lindex $terminal 2]
             if {$net ni $nets} {lappend nets $net}
@@ -312,8 +319,10 @@ proc track_of {plan group net} {
 }
 
 # a cell of rows of groups from the bottom up with channels between them; the
-# spines sit at the left, and a port's spine runs on to the top or bottom edge as its pin
-proc build_block {cell devices rows caps ports {bottom_ports {}}} {
+# spines sit at the left, and a port's spine runs on to the top or bottom edge as its pin.
+# orders gives the track order of a channel by its number from the bottom, and inner
+# the order of the spines of local nets after the ports
+proc build_block {cell devices rows caps ports {bottom_ports {}} {orders {}} {inner {}}} {
     set layouts {}
     foreach row $rows {
         set x 0
@@ -354,7 +363,8 @@ proc build_block {cell devices rows caps ports {bottom_ports {}}} {
         set up [expr {$c > 0 ? [dict get [lindex $layouts [expr {$c - 1}]] up] : {}}]
         set down [expr {$c < $count ? [dict get [lindex $layouts $c] down] : {}}]
         if {[dict exists $cap_down $c]} {lappend down {*}[dict get $cap_down $c]}
-        lappend plans [channel_plan $up $down]
+        set order [expr {[dict exists $orders $c] ? [dict get $orders $c] : {}}]
+        lappend plans [channel_plan $up $down $order]
     }
 
     # spines: ports in the given order, then nets with more than one track
@@ -363,7 +373,7 @@ proc build_block {cell devices rows caps ports {bottom_ports {}}} {
         foreach track [dict get $plan tracks] {dict incr uses [lindex $track 1]}
     }
     set spined $ports
-    foreach net $bottom_ports {
+    foreach net [concat $bottom_ports $inner] {
         if {$net ni $spined} {lappend spined $net}
     }
     dict for {net n} $uses {
@@ -781,10 +791,27 @@ set ota_rows {
     {{nwell VDD {cp1 cht1 cht3 pout1 psref1 pcm prst pref psref2 pout2 cht4 cht2 cp2}}}
 }
 
-# each input's spine runs between quiet ones
-set ota_ports {VDD INP VSS INN VCM OUTP OUTN VBP VBN VBPC VBNC CH CHB P1 P1B P2 P2B RST RSTB}
+# Spines and tracks are ordered so that each net of one side (d1 s1 t1 u1 g1 csp OUTN INP)
+# has the mirror nets of the other side's neighbours, and a shared net (VBP, cmfb, csb, tail)
+# lies between the two nets of a pair or beside supplies and other shared nets only. In the
+# first order of the terminals OUTN's spine ran beside VBP and csn's track beside VBP and
+# csp's beside cmfb, about 10 fF to one side only: the output swing then moved the bias line
+# and the common-mode loop at the tone's beat (design notes, Layout).
+# Each input's spine runs between quiet ones, and the outputs' spines keep 3 um from VCM and
+# the bias spines, so that both outputs see VDD alone.
+set ota_ports {INP VSS INN VCM OUTP VDD OUTN VBP VBN VBPC VBNC P1 P1B P2 P2B CH CHB RST RSTB}
+set ota_orders {
+    1 {up {d1 d2 VSS} down {VBNC RST P2 P1 CH CHB VSS}}
+    2 {up {d1 s1 OUTN INP g1 csp cmfb csn g2 INN OUTP s2 d2 VCM csb VBP} down {g1 VDD g2 VBP cmfb tail}}
+    3 {up {d1 t1 tail t2 d2 VDD} down {VBPC P2B P1B CH CHB RSTB cmfb VDD csp OUTP csb OUTN csn}}
+    4 {up {t1 u1 OUTN csp csb csn OUTP u2 t2 VCM VBP cmfb}}
+}
+set ota_inner {d1 t1 g1 csp cmfb csn g2 t2 d2 csb tail}
+# g2's track keeps the group gap to VBP, as g1 does to VBP below it
+set extra_gap {{OUTN VBP} 3.0 {VCM OUTP} 3.0 {g2 VBP} 0.65}
 
-set ota [build_block ota [make_devices $ota_table] $ota_rows $ota_caps $ota_ports]
+set ota [build_block ota [make_devices $ota_table] $ota_rows $ota_caps $ota_ports {} $ota_orders $ota_inner]
+set extra_gap {}
 
 # top cell: the array on top, the switches of both paths below it and the OTAs at
 # the bottom; path A is the mirror image of path B about the centre line, and

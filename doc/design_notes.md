@@ -88,6 +88,19 @@ A copy of the fast deck at typ with the common modes and bias monitors saved sho
 
 Narrow mode, whose tone sits exactly at fs/4 and has no slow beat, read 3.5 to 4.8 mV. Not fixed on this drawing. The cure is a drawing in which each side of a path is the mirror image of the other, with every line that passes a differential pair passing both of its nets alike.
 
+**Start-up rows: the chop clocks on the cascode lines.** Copies of the typ decks of the first drawing's sign-off (.ci/run of commit 7d2e23a, extracted core) with the bias, cascode and common-mode lines saved showed that most of the bias error is not a settling error. VBNC's mean over one path cycle moved by 36 mV peak to peak over the fast record but by 0.6 mV over one chop period (two path cycles), and the VBN2 monitor's by about 10% against 1.6%: CHOPA and CHOPB each coupled 18 fF onto VBNC (and 6.6 fF onto VBPC) where their complements coupled under 0.6 fF, so the cascode lines carried a ripple at the chop period, and the one-path-cycle windows at VALID and at the end of the record sat in different chop states. The first integrators' common modes moved by 16 to 19 mV over one-path-cycle windows and by 13 to 14 mV over chop periods. In the OTA cell the chop clocks' spines and tracks ran beside VBNC and VBPC, OUTN's spine beside VBP (10 fF to one output only), and the tracks of csp and csn, which carry the outputs in P2, beside cmfb and VBP on one side only. A first cure, a 2.4 pF cap_cmim on each bias and cascode line, met valid_bias_fast at typ and fast_hot but slowed the lines' start-up so far that the narrow common mode read 28 to 74 mV and two runs lost the time step; it was not kept. The OTA's spines and tracks are now placed in a fixed order (layout/resonator1.tcl, ota_orders and ota_inner): each net of one side has the mirror nets of the other side's neighbours, each shared line (VBP, cmfb, csb, tail) lies between the two nets of a pair or beside supplies and other shared lines, the cascode lines lie between quiet lines and below the chop tracks, which cross them alike, and both outputs' spines keep 3 um from VCM and the bias spines. The couplings of the extracted core (signoff extract signoff/habra.toml resonator1):
+
+| Coupling (fF) | First drawing | Reordered |
+|---|---|---|
+| VBNC from CHOPA, CHOPAB (path B alike) | 18.13, 0.40 | 0.28, 0.13 |
+| VBPC from CHOPA, CHOPAB | 6.59, 0.17 | 0.25, 0.17 |
+| VBP1 from OTA1AP, OTA1AN (path B alike, W1 joined) | 0.10, 10.11 | 0.12, 1.10 |
+| cmfb from csp, csn | 7.86, 0.30 | 10.90, 10.46 |
+| VBP1 from csp, csn | 0.04, 7.15 | both under 0.3 |
+| OTA1AP with W1AP, OTA1AN with W1AN, total | 207.5, 203.6 | 199.2, 196.8 |
+
+The start-up rows then read, on a copy of the project with the reordered drawing (signoff sim signoff/habra.toml modulator_fast modulator_narrow at the four corners, extracted core): valid_cm_fast 1.74, 4.44, 2.41 and 0.71 mV, valid_bias_fast 0.41, 0.51, 0.43 and 0.35%, valid_bias_narrow 0.25, 0.41 and 0.45% at typ, slow_cold and fast_hot (typ, slow_cold, slow_hot, fast_hot), while the narrow run at slow_hot lost the time step at 1.77 us (next paragraph). The record of each attempt is in doc/attempts. The drawing is otherwise unchanged: DRC clean, LVS matched, the same area.
+
 ## Path mismatch
 
 The path_mismatch bench measures what the two paths of the first resonator do differently, as the model needs it for the image row and the worst-sample SNDR rows. It holds the first resonator, the phase generator and the bias block, with the second resonator and the comparator as loads, connected as in the offset bench. The DAC nodes sit at VCM, so the first integrators see only the input, and reset is released after eight clock cycles. Each run simulates fast mode and then narrow mode with the same mismatch draw (alterparam and reset in one deck), 62 clock cycles each.
@@ -288,9 +301,9 @@ The estimated wire loads are gone from the resonator1 netlist. The modulator ben
 | OTA, each path | 54.8 um x 75.4 um |
 | DRC, kit's KLayout deck | no errors; density and antenna rules not run |
 | LVS, Magic and netgen | match |
-| Extraction, capacitance only | 3725 fF of wiring capacitance |
+| Extraction, capacitance only | 3675 fF of wiring capacitance |
 | Layout fault resonator1_ci1_open | caught by LVS |
-| core_pm | 78.4 deg worst (slow_cold), see Core stability |
+| core_pm | 79.0 deg worst (slow_cold), see Core stability |
 
 The figures come from `signoff run signoff/resonator1.toml`, which read SIGNOFF PASS, on the extracted layout; no corner applies to the layout rows.
 
@@ -312,6 +325,8 @@ Extracted wiring capacitance of the main nodes, each the sum of every wiring cap
 | W1AN to W1BP, W1AP to W1BN | 11.7, 11.4 | 11.6, 11.3 | none |
 | sumap to suman, sumbp to sumbn | 12.6, 12.4 | 5.3, 5.4 | none |
 | sumap to sumbn, suman to sumbp | 6.5, 6.5 | 8.3, 8.2 | none |
+
+The present column is the drawing before the OTA's spines and tracks were reordered (Whole modulator, start-up rows). The reordering moved the summing nodes by at most 1.0 fF and the clock lines by up to 3.6 fF (P1, P2, P1B, P2B now 185.3, 186.3, 177.8 and 177.4 fF), lowered OTA1AP, OTA1AN, OTA1BP and OTA1BN to 53.5, 49.3, 53.8 and 49.5 fF, and left the array's nets as they were (signoff extract signoff/habra.toml resonator1 before and after).
 
 The two paths' clock lines agree within 0.5% (P1 to P2) and 0.4% (P1B to P2B), because each run of a path's tracks in the top cell's channels reads the same backwards with A and B exchanged; an earlier order left P1B 7% above P2B. The wider cells lengthened every clock track, so each clock line carries about 18 fF more than in the first drawing. Path A's summing node sumap carries 1.4% more than path B's sumbp, which changes the settling time constant and not the charge that is transferred. With Ci1 of 880 fF and Cs1 of 150 fF the summing-node load lowers the feedback factor of the integration phase from about 0.84 to about 0.75 (the OTA's input capacitance aside), where the first drawing gave about 0.70. The coupling of each summing node to its own Ci1 bottom plate, about 36 fF, adds to Ci1 and lowers a1 by about 4% in both paths alike. Each OTA drives about 120 fF more on its network side than the estimate. The extracted core's phase margin is in Core stability below.
 
@@ -377,13 +392,13 @@ Every figure below comes from `signoff run signoff/resonator1.toml` (SIGNOFF PAS
 
 | Corner | pm_deg | Integrating, fast | Holding, fast | Integrating, narrow | Holding, narrow |
 |---|---|---|---|---|---|
-| typ | 83.3 | 83.6 deg at 97 MHz | 87.6 deg at 93 MHz | 83.3 deg at 61 MHz | 86.1 deg at 57 MHz |
-| slow_cold | 78.4 | 88.9 deg at 107 MHz | 78.4 deg at 156 MHz | 86.9 deg at 67 MHz | 81.6 deg at 99 MHz |
-| slow_hot | 84.7 | 85.6 deg at 80 MHz | 93.0 deg at 90 MHz | 84.7 deg at 49 MHz | 92.4 deg at 50 MHz |
-| fast_hot | 82.9 | 82.9 deg at 93 MHz | 83.9 deg at 88 MHz | 83.3 deg at 57 MHz | 84.0 deg at 54 MHz |
-| slow_cold_bcs | 78.6 | 87.7 deg at 109 MHz | 78.6 deg at 156 MHz | 85.8 deg at 69 MHz | 81.7 deg at 100 MHz |
+| typ | 84.0 | 84.4 deg at 103 MHz | 88.9 deg at 100 MHz | 84.0 deg at 64 MHz | 87.3 deg at 61 MHz |
+| slow_cold | 79.0 | 90.2 deg at 115 MHz | 79.0 deg at 169 MHz | 88.1 deg at 71 MHz | 82.2 deg at 108 MHz |
+| slow_hot | 85.5 | 86.5 deg at 85 MHz | 94.1 deg at 97 MHz | 85.5 deg at 52 MHz | 93.9 deg at 55 MHz |
+| fast_hot | 83.5 | 83.5 deg at 99 MHz | 84.9 deg at 94 MHz | 83.8 deg at 61 MHz | 84.9 deg at 57 MHz |
+| slow_cold_bcs | 79.1 | 88.9 deg at 117 MHz | 79.1 deg at 170 MHz | 86.9 deg at 74 MHz | 82.3 deg at 109 MHz |
 
-Each entry is the worse path and chop state of that network and mode. The two paths agree within 0.02 degrees in mirrored cases, and the chop state moves the margin by up to 0.8 degrees. The worst case is a holding path at slow_cold in fast mode, where the hold network's unity-gain frequency rises from 93 MHz at typ to 156 MHz while the integration network's moves little. The Cs2 sampling switch has its highest on-resistance there, which would hide part of Cs2 from the OTA near 150 MHz; no separate run checked this explanation. Against the schematic stability bench at typ (82.8 to 83.7 degrees at 196 to 220 MHz integrating and 94.8 to 95.6 degrees at 192 to 217 MHz holding in fast mode; signoff sim signoff/habra.toml stability --corner typ, schematic), the extracted core halves the unity-gain frequency, because the summing-node and output wiring lowers the feedback factor and loads the outputs. The integration margin stays about the same and the hold margin drops by about 8 degrees. The same deck on the core's schematic, which carries no wire loads (a copy of the typ run of `signoff sim signoff/resonator1.toml core_stability --corner typ --schematic` with the inner node names changed, run with ngspice), reads 82.1 degrees at 253 MHz integrating and 96.0 degrees at 218 MHz holding in fast mode, and 81.1 and 92.9 degrees in narrow mode, close to the schematic stability bench, so the change comes from the extracted wiring and not from the bench. The schematic bench's lowest margin, 65.2 degrees in the hold network at ss with bcs passives, 1.08 V and -40 C, is 78.6 degrees on the extracted core.
+These figures are of the drawing with the OTA's reordered spines and tracks (Layout, start-up rows); the first drawing read 83.3, 78.4, 84.7, 82.9 and 78.6 degrees at the same corners. Each entry is the worse path and chop state of that network and mode. The two paths agree within 0.03 degrees in mirrored cases, and the chop state moves the margin by up to 1.4 degrees. The worst case is a holding path at slow_cold in fast mode, where the hold network's unity-gain frequency rises from 100 MHz at typ to 169 MHz while the integration network's moves little. The Cs2 sampling switch has its highest on-resistance there, which would hide part of Cs2 from the OTA near 150 MHz; no separate run checked this explanation. Against the schematic stability bench at typ (82.8 to 83.7 degrees at 196 to 220 MHz integrating and 94.8 to 95.6 degrees at 192 to 217 MHz holding in fast mode; signoff sim signoff/habra.toml stability --corner typ, schematic), the extracted core halves the unity-gain frequency, because the summing-node and output wiring lowers the feedback factor and loads the outputs. The integration margin stays about the same and the hold margin drops by about 8 degrees. The same deck on the core's schematic, which carries no wire loads (a copy of the typ run of `signoff sim signoff/resonator1.toml core_stability --corner typ --schematic` with the inner node names changed, run with ngspice), reads 82.1 degrees at 253 MHz integrating and 96.0 degrees at 218 MHz holding in fast mode, and 81.1 and 92.9 degrees in narrow mode, close to the schematic stability bench, so the change comes from the extracted wiring and not from the bench. The schematic bench's lowest margin, 65.2 degrees in the hold network at ss with bcs passives, 1.08 V and -40 C, is 79.1 degrees on the extracted core.
 
 The bench was also run once at the other crossings of benches/crossings.toml, with benches/core_crossings.toml (signoff sim benches/core_crossings.toml core_stability -j 2, extracted layout; 91 s of CPU time for the six, extraction included):
 
