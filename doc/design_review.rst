@@ -84,7 +84,7 @@ The first circuit on transistors was read again from its bit streams, its block 
      - Fast mode at typ, nominal devices, -6 dBFS at 20.357 MHz: one path's demodulated amplitude 6.0% below the other's and the paths 98 degrees apart, so the mirror image sat 22.3 dB below the tone. In narrow mode, where the image falls on the tone at fs/4, this was the 0.6 dB tone error of function_narrow_typ.
      - Blocks the image row by 18 dB before any mismatch.
      - Each first OTA's chopper turned about 400 ps into its integration phase and carried signal charge between the summing nodes, so each path took a charge that depended on its chop state. The phase generator now latches each path's chop at the CLK falling edge in the middle of that path's hold phase (design notes, Whole modulator).
-     - Every modulator bench fits each path's amplitude and phase and the image from its own bits (tests/test_paths.py checks the fit on streams with a known image). The project row image_transistors_fast holds 40 dB at every corner. In the sign-off of the extracted core (.ci/run) the image reads 50.4, 45.8, 51.5 and 45.4 dB at typ, slow_cold, slow_hot and fast_hot, and function_narrow_typ 0.234 dB.
+     - Every modulator bench fits each path's amplitude and phase and the image from its own bits (tests/test_paths.py checks the fit on streams with a known image). The project row image_transistors_fast holds 40 dB at every corner. In the sign-off of the extracted core (.ci/run on a fresh clone of commit 45986b0) the image reads 54.5, 56.2, 44.7 and 52.6 dB at typ, slow_cold, slow_hot and fast_hot, and function_narrow_typ 0.212 dB.
    * - L2
      - The chopped first OTA left 0.5 to 0.9 mV of residual offset per path at one sigma, an fs/4 spur up to -55.9 dBFS over five samples at typ.
      - Blocks sndr_fast in mismatch samples.
@@ -99,9 +99,9 @@ The first circuit on transistors was read again from its bit streams, its block 
      - The sign-off took 192 core-minutes against 200 before the drawn core, and a CI machine may have two cores and 120 minutes.
      - Blocks landing on a two-core machine.
      - The start-up rows are read from the function runs, so the start-up bench is gone. The whole-modulator decks run on KLU with a charge tolerance of 1e-13 C, which halved a fast run at typ with the same figures within the scatter of the measurements, and with steps of at most 0.5 ns, which that tolerance needs to get through slow comparator decisions.
-     - .ci/run prints the CPU time of each bench. The sign-off took 129.7 and 166.5 core-minutes in two runs of .ci/run on fresh clones of the same design (README, CPU time).
+     - .ci/run prints the CPU time of each bench. The sign-off took 145.4 core-minutes in the .ci/run of commit 45986b0, with gear in both modulator benches, and 129.7 and 166.5 core-minutes in two runs of the first drawing (README, CPU time).
    * - L5
      - At the crossings the comparator needed 1.13 ns for 1 mV at ss with bcs passives and -40 C (budget 1 ns), and the lowest OTA phase margin (65.2 degrees) sat at a crossing rather than at a locked corner.
      - Minor.
      - The comparator got 0.3 um devices and a NOR latch after inverters on its X nodes (0.822 ns at that crossing). The phase generator's non-overlap, 181.6 ps at ff with wcs passives, 1.32 V and -40 C, got an rppd in its feedback (213.0 ps). The drawn core's configuration runs core_pm at ss with bcs passives and -40 C as its fifth corner.
-     - Each block's shortest bench at seven crossings (make crossings, schematic), tabulated in the design notes. core_pm at the fifth corner in every sign-off of the drawn core: 78.6 degrees there on the extracted core (design notes, Core stability).
+     - Each block's shortest bench at seven crossings (make crossings, schematic), tabulated in the design notes. core_pm at the fifth corner in every sign-off of the drawn core: 79.1 degrees there on the extracted core (design notes, Core stability).

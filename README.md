@@ -18,66 +18,66 @@ HABRA is a fourth-order switched-capacitor bandpass sigma-delta modulator IP on 
 
 ## Results
 
-Figures from ngspice, each from the sign-off run of `.ci/run` on a fresh clone of this design, with the first resonator simulated from its extracted layout (capacitance only) and every other block from its schematic. Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C), fast_hot (ff, 1.32 V, 85 C); core_pm also runs at ss, 1.08 V, -40 C with bcs passives. The stability and headroom benches hold no first resonator, so ota_pm, ota_cm_pm and headroom are schematic figures. The margin is the distance of the worst corner from the limit, negative where the row is missed. A missed row stands in signoff/pending with its reason.
+Figures from ngspice, each from the sign-off run of `.ci/run` on a fresh clone of this design (commit 45986b0), with the first resonator simulated from its extracted layout (capacitance only) and every other block from its schematic. Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C), fast_hot (ff, 1.32 V, 85 C); core_pm also runs at ss, 1.08 V, -40 C with bcs passives. The stability and headroom benches hold no first resonator, so ota_pm, ota_cm_pm and headroom are schematic figures. The margin is the distance of the worst corner from the limit, negative where the row is missed. A missed row stands in signoff/pending with its reason.
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_hot | Margin | Bench |
 |---|---|---|---|---|---|---|---|
-| function_fast_typ | 0.5 dB at typ | 0.279 |  |  |  | 0.221 dB | modulator_fast |
-| function_fast | 1 dB | 0.279 | 0.391 | 0.425 | 0.305 | 0.575 dB | modulator_fast |
-| function_narrow_typ | 0.5 dB at typ | 0.234 |  |  |  | 0.266 dB | modulator_narrow |
-| function_narrow | 1 dB | 0.234 | 0.259 | 0.291 | 0.297 | 0.703 dB | modulator_narrow |
-| image_transistors_fast (project row) | at least 40 dB | 50.4 | 45.8 | 51.5 | 45.4 | 5.4 dB | modulator_fast |
-| power_fast | 7 mW at typ | 0.991 |  |  |  | 6.009 mW | modulator_fast |
+| function_fast_typ | 0.5 dB at typ | 0.246 |  |  |  | 0.254 dB | modulator_fast |
+| function_fast | 1 dB | 0.246 | 0.359 | 0.402 | 0.295 | 0.599 dB | modulator_fast |
+| function_narrow_typ | 0.5 dB at typ | 0.212 |  |  |  | 0.288 dB | modulator_narrow |
+| function_narrow | 1 dB | 0.212 | 0.219 | 0.267 | 0.289 | 0.711 dB | modulator_narrow |
+| image_transistors_fast (project row) | at least 40 dB | 54.5 | 56.2 | 44.7 | 52.6 | 4.7 dB | modulator_fast |
+| power_fast | 7 mW at typ | 0.990 |  |  |  | 6.010 mW | modulator_fast |
 | power_narrow | 3 mW at typ | 0.541 |  |  |  | 2.459 mW | modulator_narrow |
 | ota_pm | at least 60 deg | 71.1 | 66.8 | 72.6 | 71.0 | 6.8 deg | stability |
 | ota_cm_pm | at least 60 deg | 89.0 | 84.5 | 88.3 | 88.9 | 24.5 deg | stability |
 | valid_time_fast | 1 us | 0.622 | 0.622 | 0.622 | 0.622 | 0.378 us | modulator_fast |
 | valid_time_narrow | 1 us | 0.789 | 0.789 | 0.789 | 0.789 | 0.211 us | modulator_narrow |
-| valid_cm_fast | 10 mV | 13.75 (missed) | 8.57 | 18.82 (missed) | 19.17 (missed) | -9.17 mV | modulator_fast |
-| valid_cm_narrow | 10 mV | 1.92 | 4.59 | 5.35 | 1.79 | 4.65 mV | modulator_narrow |
-| valid_bias_fast | 1 % | 2.95 (missed) | 3.87 (missed) | 3.08 (missed) | 2.27 (missed) | -2.87 % | modulator_fast |
-| valid_bias_narrow | 1 % | 2.87 (missed) | 4.69 (missed) | 1.31 (missed) | 1.80 (missed) | -3.69 % | modulator_narrow |
-| valid_input_cm_fast (project row) | 25 mV | 5.93 | 14.41 | 20.18 | 9.36 | 4.82 mV | modulator_fast |
-| valid_input_cm_narrow (project row) | 25 mV | 14.41 | 9.02 | 3.41 | 7.15 | 10.59 mV | modulator_narrow |
-| powerdown | 5 uA at fast_hot |  |  |  | 3.08 | 1.92 uA | powerdown |
+| valid_cm_fast | 10 mV | 1.74 | 4.44 | 2.41 | 0.71 | 5.56 mV | modulator_fast |
+| valid_cm_narrow | 10 mV | 0.57 | 2.10 | 0.93 | 1.71 | 7.90 mV | modulator_narrow |
+| valid_bias_fast | 1 % | 0.407 | 0.513 | 0.433 | 0.352 | 0.487 % | modulator_fast |
+| valid_bias_narrow | 1 % | 0.454 | 0.484 | 0.231 | 0.291 | 0.516 % | modulator_narrow |
+| valid_input_cm_fast (project row) | 25 mV | 13.26 | 10.10 | 5.75 | 12.16 | 11.74 mV | modulator_fast |
+| valid_input_cm_narrow (project row) | 25 mV | 13.85 | 4.33 | 10.77 | 17.76 | 7.24 mV | modulator_narrow |
+| powerdown | 5 uA at fast_hot |  |  |  | 3.07 | 1.93 uA | powerdown |
 | headroom | 400 Ohm at slow_cold |  | 109.7 |  |  | 290.3 Ohm | headroom |
-| core_pm (first resonator, extracted) | at least 60 deg | 83.3 | 78.4 | 84.7 | 82.9 | 18.4 deg | core_stability |
+| core_pm (first resonator, extracted) | at least 60 deg | 84.0 | 79.0 | 85.5 | 83.5 | 19.0 deg | core_stability |
 
-The start-up rows valid_cm_fast, valid_bias_fast and valid_bias_narrow are missed on the extracted core, although the schematic meets them (2.14 mV, 0.106% and 0.019% at typ, signoff sim modulator_fast modulator_narrow --corner typ --schematic). The first drawing couples one side of several differential nets onto the bias and reference lines far more than the other, so the tone's beat against fs/4 moves the common mode and the bias at VALID (design notes, Whole modulator). The rows of the model, of the image and of the sequencer's own benches are not built yet and are listed in signoff/pending.
+Every locked transistor row is met at every corner; core_pm also reads 79.1 degrees at ss, 1.08 V, -40 C with bcs passives. The start-up rows valid_cm_fast, valid_bias_fast and valid_bias_narrow were missed on the first drawing of the first resonator (up to 19.17 mV and 4.69%), whose OTA cell ran the chop clocks beside the cascode lines and one output beside the bias line; the OTA's spines and tracks are now ordered so that no bias, cascode or common-mode line sees one side of a pair or one chop phase only (design notes, Whole modulator; the attempts are recorded in doc/attempts). The rows of the model, of the image and of the sequencer's own benches are not built yet and are listed in signoff/pending, with the two plan budgets that the first OTA misses (gain and chopped offset, design notes, Budgets not met).
 
 ### Schematic and extracted core
 
-Each pair of figures comes from the same bench at typ, nominal devices. The extracted column comes from the sign-off above and from `signoff sim signoff/habra.toml offset path_mismatch --corner typ`; the schematic column from `signoff sim signoff/habra.toml modulator_fast modulator_narrow offset --corner typ --schematic` and, for the path mismatch and core_pm, from the runs in the design notes (Path mismatch, Core stability).
+Each pair of figures comes from the same bench at typ, nominal devices. The extracted column comes from the sign-off above and from `signoff sim signoff/habra.toml offset path_mismatch --corner typ` on the same commit; the schematic column from `signoff sim signoff/habra.toml modulator_fast modulator_narrow offset --corner typ --schematic` and, for the path mismatch and core_pm, from the runs in the design notes (Path mismatch, Core stability).
 
 | Figure | Schematic | Extracted | Run |
 |---|---|---|---|
-| core_pm, worst network and mode | 81.1 deg | 83.3 deg | core_stability |
-| tone error, fast mode | 0.032 dB | 0.279 dB | modulator_fast |
-| tone error, narrow mode | 0.041 dB | 0.234 dB | modulator_narrow |
-| image below the tone, fast mode | 46.4 dB | 50.4 dB | modulator_fast |
-| path gain, B against A, fast and narrow | +0.015%, +0.003% | -0.18%, -0.37% | path_mismatch, nominal |
-| sampling skew, B against A, fast and narrow | +0.01 ps, +0.14 ps | +0.97 ps, -0.91 ps | path_mismatch, nominal |
-| residual offset at the loop input, paths A and B, fast | +0.008 mV, +0.001 mV | 0.31 mV, 2.98 mV | path_mismatch, nominal |
-| residual offset, paths A and B, and fs/4 spur | 0.000 mV, 0.000 mV, below -200 dBFS | 0.548 mV, 2.482 mV, -50.0 dBFS | offset, nominal |
+| core_pm, worst network and mode | 81.1 deg | 84.0 deg | core_stability |
+| tone error, fast mode | 0.032 dB | 0.246 dB | modulator_fast |
+| tone error, narrow mode | 0.041 dB | 0.212 dB | modulator_narrow |
+| image below the tone, fast mode | 46.4 dB | 54.5 dB | modulator_fast |
+| path gain, B against A, fast and narrow | +0.015%, +0.003% | -0.22%, -0.39% | path_mismatch, nominal |
+| sampling skew, B against A, fast and narrow | +0.01 ps, +0.14 ps | +2.46 ps, -1.81 ps | path_mismatch, nominal |
+| residual offset at the loop input, paths A and B, fast | +0.008 mV, +0.001 mV | +0.97 mV, +0.99 mV | path_mismatch, nominal |
+| residual offset, paths A and B, and fs/4 spur | 0.000 mV, 0.000 mV, below -200 dBFS | 0.990 mV, 0.553 mV, -57.0 dBFS | offset, nominal |
 
 ### CPU time
 
-Two runs of `.ci/run` on fresh clones of this design, with the same circuits and benches and identical figures, took 129.7 core-minutes in 19.5 minutes (commit 6714b83) and 166.5 core-minutes in 24.1 minutes (commit 85b1b36) on this machine's 8 cores, both inside the plan's budget of 200 core-minutes; the CPU time of the same runs varies by about a quarter from one run to the next. By bench, in the second run:
+The `.ci/run` on a fresh clone of commit 45986b0, which gave the figures above, took 145.4 core-minutes in 23.6 minutes on this machine's 8 cores, inside the plan's budget of 200 core-minutes. Earlier runs of the first drawing took 129.7 and 166.5 core-minutes with identical figures, so the CPU time of the same run varies by about a quarter. Since that drawing both modulator benches integrate with gear, under which all eight of their runs complete on the present drawing, where a narrow run under the trapezoidal rule lost the time step (design notes, Whole modulator). By bench, in the run of 45986b0:
 
 | Bench or step | Processes | Core-minutes |
 |---|---|---|
-| habra: modulator_fast | 4 | 81.0 |
-| habra: modulator_narrow | 4 | 75.5 |
-| habra: stability | 4 | 4.1 |
-| resonator1: core_stability | 5 | 2.2 |
+| habra: modulator_narrow | 4 | 71.2 |
+| habra: modulator_fast | 4 | 64.5 |
+| habra: stability | 4 | 4.2 |
+| resonator1: core_stability | 5 | 2.0 |
 | habra: powerdown | 1 | 1.8 |
-| python3 | 12 | 0.7 |
+| python3 | 12 | 0.6 |
 | klayout.bin | 3 | 0.5 |
 | run: headroom | 1 | 0.2 |
 | habra: headroom | 1 | 0.2 |
 | magicdnull | 3 | 0.1 |
-| faults, xschem, make, sh | 8 | 0.0 |
-| whole command | | 166.5 |
+| faults, netgenexec, make, sh | 6 | 0.0 |
+| whole command | | 145.4 |
 
 ## Set up and test
 

@@ -38,24 +38,24 @@ EN passes a two-flop synchroniser. The sequencer then holds the resonators in re
 
 ## Measured figures
 
-The specification rows come from the sign-off of `.ci/run` on a fresh clone of the design (commit 19c905a), with the first resonator's extracted layout. Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C), fast_hot (ff, 1.32 V, 85 C). The stability and headroom benches hold no first resonator, so their figures are schematic.
+The specification rows come from the sign-off of `.ci/run` on a fresh clone of the design (commit 45986b0), with the first resonator's extracted layout. Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C), fast_hot (ff, 1.32 V, 85 C). The stability and headroom benches hold no first resonator, so their figures are schematic.
 
 ### Specification rows
 
 | Parameter | Limit | typ | slow_cold | slow_hot | fast_hot | Bench |
 |---|---|---|---|---|---|---|
-| Tone error, fast mode, -6 dBFS at 20.357 MHz (dB) | 0.5 at typ, 1 | 0.279 | 0.391 | 0.425 | 0.305 | modulator_fast, extracted |
-| Tone error, narrow mode, -6 dBFS at 10.7 MHz (dB) | 0.5 at typ, 1 | 0.234 | 0.259 | 0.291 | 0.297 | modulator_narrow, extracted |
-| Image below the tone, fast mode (dB, project row) | 40 min | 50.4 | 45.8 | 51.5 | 45.4 | modulator_fast, extracted |
-| Power, fast mode, tone applied (mW) | 7 at typ | 0.991 | 0.775 | 0.845 | 1.229 | modulator_fast, extracted |
-| Power, narrow mode, tone applied (mW) | 3 at typ | 0.541 | 0.424 | 0.464 | 0.678 | modulator_narrow, extracted |
+| Tone error, fast mode, -6 dBFS at 20.357 MHz (dB) | 0.5 at typ, 1 | 0.246 | 0.359 | 0.402 | 0.295 | modulator_fast, extracted |
+| Tone error, narrow mode, -6 dBFS at 10.7 MHz (dB) | 0.5 at typ, 1 | 0.212 | 0.219 | 0.267 | 0.289 | modulator_narrow, extracted |
+| Image below the tone, fast mode (dB, project row) | 40 min | 54.5 | 56.2 | 44.7 | 52.6 | modulator_fast, extracted |
+| Power, fast mode, tone applied (mW) | 7 at typ | 0.990 | 0.775 | 0.843 | 1.225 | modulator_fast, extracted |
+| Power, narrow mode, tone applied (mW) | 3 at typ | 0.541 | 0.423 | 0.463 | 0.676 | modulator_narrow, extracted |
 | OTA phase margin, worst case (deg) | 60 min | 71.1 | 66.8 | 72.6 | 71.0 | stability, schematic |
 | OTA common-mode phase margin, worst case (deg) | 60 min | 89.0 | 84.5 | 88.3 | 88.9 | stability, schematic |
-| First OTAs' phase margin inside the first resonator (deg) | 60 min | 83.3 | 78.4 | 84.7 | 82.9 | core_stability, extracted; 78.6 at ss, 1.08 V, -40 C, bcs passives |
+| First OTAs' phase margin inside the first resonator (deg) | 60 min | 84.0 | 79.0 | 85.5 | 83.5 | core_stability, extracted; 79.1 at ss, 1.08 V, -40 C, bcs passives |
 | VALID after EN, CNT = 3, fast / narrow (us) | 1 | 0.622 / 0.789 | 0.622 / 0.789 | 0.622 / 0.789 | 0.622 / 0.789 | modulator benches, extracted |
-| Output common-mode error at VALID, fast / narrow (mV) | 10 | 13.75 / 1.92 | 8.57 / 4.59 | 18.82 / 5.35 | 19.17 / 1.79 | modulator benches, extracted; fast missed (pending) |
-| Bias error at VALID, fast / narrow (%) | 1 | 2.95 / 2.87 | 3.87 / 4.69 | 3.08 / 1.31 | 2.27 / 1.80 | modulator benches, extracted; missed (pending) |
-| Power-down current, bias source on (uA) | 5 at fast_hot | | | | 3.08 | powerdown, extracted |
+| Output common-mode error at VALID, fast / narrow (mV) | 10 | 1.74 / 0.57 | 4.44 / 2.10 | 2.41 / 0.93 | 0.71 / 1.71 | modulator benches, extracted |
+| Bias error at VALID, fast / narrow (%) | 1 | 0.41 / 0.45 | 0.51 / 0.48 | 0.43 / 0.23 | 0.35 / 0.29 | modulator benches, extracted |
+| Power-down current, bias source on (uA) | 5 at fast_hot | | | | 3.07 | powerdown, extracted |
 | Sampler on-resistance over VCM +- 0.4 V (Ohm) | 400 at slow_cold | | 109.7 | | | headroom, schematic |
 | Peak SNDR, fast / narrow; image rejection | 54 / 66 dB; 40 dB | not yet measured | | | | the model and image benches are not built |
 
@@ -63,12 +63,12 @@ The specification rows come from the sign-off of `.ci/run` on a fresh clone of t
 
 | Parameter | Value | Bench |
 |---|---|---|
-| OTA input common-mode error at VALID, fast / narrow (project rows, 25 mV) | 5.93 / 14.41 mV typ, 14.41 / 9.02 slow_cold, 20.18 / 3.41 slow_hot, 9.36 / 7.15 fast_hot | modulator benches, extracted, sign-off above |
-| Bias error at reset release, fast / narrow | 1.91 / 2.39% typ, 1.40 / 1.53% slow_cold, 2.06 / 2.20% slow_hot, 1.37 / 1.33% fast_hot | modulator benches, extracted, sign-off above |
-| Peak integrator outputs at -6 dBFS, fast mode, typ | w1 0.414 V, w2 0.252 V differential | modulator_fast, extracted, sign-off above |
+| OTA input common-mode error at VALID, fast / narrow (project rows, 25 mV) | 13.26 / 13.85 mV typ, 10.10 / 4.33 slow_cold, 5.75 / 10.77 slow_hot, 12.16 / 17.76 fast_hot | modulator benches, extracted, sign-off above |
+| Bias error at reset release, fast / narrow | 1.97 / 2.07% typ, 1.74 / 0.63% slow_cold, 1.84 / 1.96% slow_hot, 2.46 / 2.72% fast_hot | modulator benches, extracted, sign-off above |
+| Peak integrator outputs at -6 dBFS, fast mode, typ | w1 0.376 V, w2 0.239 V differential | modulator_fast, extracted, sign-off above |
 | OTA differential gain, centre / lowest at the swing edge | 43.7 / 39.6 dB typ, 41.3 / 33.9 dB slow_hot | stability, schematic, sign-off above |
 | OTA supply current, stage 1 / stage 2 | 161 / 82 uA fast mode, 82 / 42 uA narrow mode, typ | stability, schematic, sign-off above |
-| Residual offset per path after chopping, nominal devices | 0.548 mV (path A), 2.482 mV (path B), fs/4 spur -50.0 dBFS at typ | signoff sim offset --corner typ, extracted |
+| Residual offset per path after chopping, nominal devices | 0.990 mV (path A), 0.553 mV (path B), fs/4 spur -57.0 dBFS at typ | signoff sim offset --corner typ, extracted |
 | Residual offset per path at the loop input, ten mismatch samples | 0.63 mV rms per path in fast mode, largest 1.33 mV; fs/4 spur estimates up to -54.8 dBFS | signoff sim path_mismatch --corner typ --samples 10, schematic (design notes, Path mismatch) |
 | Comparator decision for 1 mV | 0.829 ns at slow_cold | signoff sim comparator at slow_cold, schematic |
 

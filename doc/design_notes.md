@@ -99,7 +99,9 @@ Narrow mode, whose tone sits exactly at fs/4 and has no slow beat, read 3.5 to 4
 | VBP1 from csp, csn | 0.04, 7.15 | both under 0.3 |
 | OTA1AP with W1AP, OTA1AN with W1AN, total | 207.5, 203.6 | 199.2, 196.8 |
 
-The start-up rows then read, on a copy of the project with the reordered drawing (signoff sim signoff/habra.toml modulator_fast modulator_narrow at the four corners, extracted core): valid_cm_fast 1.74, 4.44, 2.41 and 0.71 mV, valid_bias_fast 0.41, 0.51, 0.43 and 0.35%, valid_bias_narrow 0.25, 0.41 and 0.45% at typ, slow_cold and fast_hot (typ, slow_cold, slow_hot, fast_hot), while the narrow run at slow_hot lost the time step at 1.77 us (next paragraph). The record of each attempt is in doc/attempts. The drawing is otherwise unchanged: DRC clean, LVS matched, the same area.
+The start-up rows then read, on a copy of the project with the reordered drawing (signoff sim signoff/habra.toml modulator_fast modulator_narrow at the four corners, extracted core): valid_cm_fast 1.74, 4.44, 2.41 and 0.71 mV, valid_bias_fast 0.41, 0.51, 0.43 and 0.35%, valid_bias_narrow 0.25, 0.41 and 0.45% at typ, slow_cold and fast_hot (typ, slow_cold, slow_hot, fast_hot), while the narrow run at slow_hot lost the time step at 1.77 us (next paragraph). With gear in both modes the sign-off of .ci/run on a fresh clone (commit 45986b0, extracted core) meets every start-up row at every corner, with the figures of the README. The record of each attempt is in doc/attempts. The drawing is otherwise unchanged: DRC clean, LVS matched, the same area.
+
+**Narrow runs under the trapezoidal rule on the reordered drawing.** The narrow run at slow_hot lost the time step at 1.77 us, again at vrefp, under the trapezoidal rule that had carried the first drawing's four narrow runs. Copies of the four narrow decks with the rule damped (`.options xmu=0.4`) lost it at typ (5.58 us) and fast_hot (2.31 us), and copies under gear completed all four with the same start-up and tone figures as the sign-off that followed (narrow tone error 0.212, 0.219, 0.267 and 0.289 dB). Both modulator benches now integrate with gear (benches/modulator_run.inc). A suspect not checked: the kit's cap_cmim puts 55 mOhm in series with each capacitor, a time constant of about 0.1 ps on each reference decoupling capacitor, where the trapezoidal rule leaves the capacitor current ringing from step to step and gear damps it. The cause is not found.
 
 ## Path mismatch
 
@@ -199,6 +201,8 @@ The skew has a standard deviation of 4.4 ps and reaches -7.4 ps (sample 1) and +
 
 The residual offsets are 0.63 mV rms per path in fast mode (largest 1.33 mV) and the spur estimates reach -54.8 dBFS, against the budget of -70 dBFS at 3 sigma. This is the chopped residual offset already listed under Budgets not met, and these figures are of the same size as the offset bench's. In the mismatch samples the fast-mode fits leave residuals of 7 to 52 uV, against 5 to 9 uV in narrow mode. In sample 5 they alternate with the chop state and change sign between the dc and the sine segments, so the chopped offset that the first OTA leaves on its held output depends on its operating point. That part largely cancels in the gain, instant and residual offset, which are each a difference of two segments or a mean of the two chop states, but it may pull the fast-mode leak figures.
 
+**Extracted core, nominal devices.** On the extracted first resonator with the reordered OTA drawing (`signoff sim signoff/habra.toml offset path_mismatch --corner typ`, commit 45986b0) the nominal paths read gains of 0.16897 and 0.16860 in fast mode (B against A -0.22%) and 0.17032 and 0.16965 in narrow mode (-0.39%), instants of 64.6 and 67.1 ps (skew +2.46 ps) and 67.2 and 65.4 ps (-1.81 ps), residual offsets of +0.97 and +0.99 mV in fast mode and +0.67 and +0.91 mV in narrow mode, leaks of 0.56 and 0.99% (fast) and 0.92 and 1.08% (narrow), and image estimates of 59.0 and 54.1 dB. The fit leaves residuals of 267 to 301 uV in fast mode and 95 to 103 uV in narrow mode, against under 10 uV on the schematic, so the extracted figures carry that uncertainty; the cause of the larger residual (a chop-state or operating-point dependence brought by the wiring) is not analysed. The offset bench on the same core reads 0.990 and 0.553 mV and an fs/4 spur of -57.0 dBFS (the first drawing: 0.548 and 2.482 mV, -50.0 dBFS).
+
 ## Benches
 
 **Operating point at fast_hot and in mismatch samples.** After the CMFB reset gate was added, the start-up bench's transient operating point at fast_hot failed gmin and source stepping, and a narrow-mode modulator run at fast_hot stopped with the timestep too small at 0.57 ns, ngspice naming a diode of a sampler's isolated well both times; two of five mismatch samples of the offset bench had stopped the same way before (one at the operating point, one at 222 ns, even with gear integration). A node shunt of 1e9 Ohm in place of the project's 1e10 let the start-up case and all five offset samples through, so those two benches set it in their decks; it leaks Ci1 with a time constant near 1 ms, which runs of a few microseconds do not see. In the modulator benches the same shunt cost the fast-mode operating point at slow_cold, so they keep 1e10 and set a junction gmin of 1e-10 S, which carried both the fast_hot and the slow_cold case past their failure points in test runs of their decks stopped after 100 s of computing; the full runs are the figures in the README. The power-down bench keeps the project's settings, because each shunt from a node near VDD adds to the measured current. The cause in the diode's model is not found.
@@ -265,7 +269,7 @@ The comparator rows were run after the changes in the comparator entries above. 
 
 These block and run budgets of the plan are missed by the first cut. None of them is a row of the specification; the rows they feed are listed with their figures in the README.
 
-**Run time.** A whole-modulator run took 19 to 24 core-minutes on the schematic (signoff sim of modulator_fast and modulator_narrow at each corner, one ngspice thread each), against 10. With the extracted core, KLU, the charge tolerance of 1e-13 C and the step bound of 0.5 ns, the four fast runs of the sign-off took 62.9 core-minutes and the four narrow runs 58.4, about 15 each, still over 10, and the whole sign-off 129.7 core-minutes against 200 (.ci/run on a fresh clone, commit 6714b83). A second .ci/run of the same design (commit 85b1b36) gave the same figures in 81.0, 75.5 and 166.5 core-minutes, so the CPU time of one run varies by about a quarter. Each clock cycle costs many Newton iterations over every PSP device of the modulator. A reltol of 2e-3 cut the run by a third; gear integration and looser trtol and vntol gave no useful gain in trials. The benches already save only the nodes that their figures use.
+**Run time.** A whole-modulator run took 19 to 24 core-minutes on the schematic (signoff sim of modulator_fast and modulator_narrow at each corner, one ngspice thread each), against 10. With the extracted core, KLU, the charge tolerance of 1e-13 C and the step bound of 0.5 ns, the four fast runs of the sign-off took 62.9 core-minutes and the four narrow runs 58.4, about 15 each, still over 10, and the whole sign-off 129.7 core-minutes against 200 (.ci/run on a fresh clone, commit 6714b83). A second .ci/run of the same design (commit 85b1b36) gave the same figures in 81.0, 75.5 and 166.5 core-minutes, so the CPU time of one run varies by about a quarter. Each clock cycle costs many Newton iterations over every PSP device of the modulator. With the reordered drawing and gear in both modes the four fast runs took 64.5 and the four narrow runs 71.2 core-minutes, 16 and 18 each, and the whole sign-off 145.4 (.ci/run on a fresh clone of commit 45986b0). A reltol of 2e-3 cut the run by a third; gear integration and looser trtol and vntol gave no useful gain in trials. The benches already save only the nodes that their figures use.
 
 **OTA gain.** The stability bench reads 43.7 dB of differential gain at the centre and 39.6 dB at the edge of the swing at typ, and down to 41.3 dB and 33.9 dB at slow_hot (signoff sim stability at each corner, schematic), against 50 dB over +-0.25 V a side. The cascodes were kept short (0.3 um PMOS, 0.5 um NMOS) for the folding-node pole above, which limits the output resistance. The plan asks for about 40 dB for the narrow mode's oversampling ratio, so the function rows still pass; the model will carry the measured gain.
 
@@ -400,16 +404,18 @@ Every figure below comes from `signoff run signoff/resonator1.toml` (SIGNOFF PAS
 
 These figures are of the drawing with the OTA's reordered spines and tracks (Layout, start-up rows); the first drawing read 83.3, 78.4, 84.7, 82.9 and 78.6 degrees at the same corners. Each entry is the worse path and chop state of that network and mode. The two paths agree within 0.03 degrees in mirrored cases, and the chop state moves the margin by up to 1.4 degrees. The worst case is a holding path at slow_cold in fast mode, where the hold network's unity-gain frequency rises from 100 MHz at typ to 169 MHz while the integration network's moves little. The Cs2 sampling switch has its highest on-resistance there, which would hide part of Cs2 from the OTA near 150 MHz; no separate run checked this explanation. Against the schematic stability bench at typ (82.8 to 83.7 degrees at 196 to 220 MHz integrating and 94.8 to 95.6 degrees at 192 to 217 MHz holding in fast mode; signoff sim signoff/habra.toml stability --corner typ, schematic), the extracted core halves the unity-gain frequency, because the summing-node and output wiring lowers the feedback factor and loads the outputs. The integration margin stays about the same and the hold margin drops by about 8 degrees. The same deck on the core's schematic, which carries no wire loads (a copy of the typ run of `signoff sim signoff/resonator1.toml core_stability --corner typ --schematic` with the inner node names changed, run with ngspice), reads 82.1 degrees at 253 MHz integrating and 96.0 degrees at 218 MHz holding in fast mode, and 81.1 and 92.9 degrees in narrow mode, close to the schematic stability bench, so the change comes from the extracted wiring and not from the bench. The schematic bench's lowest margin, 65.2 degrees in the hold network at ss with bcs passives, 1.08 V and -40 C, is 79.1 degrees on the extracted core.
 
-The bench was also run once at the other crossings of benches/crossings.toml, with benches/core_crossings.toml (signoff sim benches/core_crossings.toml core_stability -j 2, extracted layout; 91 s of CPU time for the six, extraction included):
+The bench was also run once at the other crossings of benches/crossings.toml, with benches/core_crossings.toml (signoff sim benches/core_crossings.toml core_stability -j 6, extracted layout of the reordered drawing, commit 45986b0; 73 s of CPU time for the six, extraction included):
 
 | Crossing | pm_deg | Worst case | Largest unity-gain frequency |
 |---|---|---|---|
-| ff_1v08_hot_wcs | 84.2 | path B integrating, chop 1, fast | 85 MHz |
-| ff_1v32_cold_wcs | 82.8 | path B integrating, chop 1, narrow | 118 MHz |
-| ss_1v32_cold | 82.7 | path B integrating, chop 1, narrow | 114 MHz |
-| ss_1v08_hot_bcs | 84.1 | path B integrating, chop 1, narrow | 87 MHz |
-| sf_1v08_cold | 84.9 | path B integrating, chop 1, narrow | 126 MHz |
-| fs_1v08_cold | 83.9 | path B integrating, chop 1, narrow | 138 MHz |
+| ff_1v08_hot_wcs | 84.9 | path B integrating, chop 1, fast | 90 MHz |
+| ff_1v32_cold_wcs | 83.4 | path B integrating, chop 1, narrow | 125 MHz |
+| ss_1v32_cold | 83.4 | path B integrating, chop 1, narrow | 121 MHz |
+| ss_1v08_hot_bcs | 84.8 | path B integrating, chop 1, narrow | 94 MHz |
+| sf_1v08_cold | 85.9 | path B integrating, chop 1, narrow | 136 MHz |
+| fs_1v08_cold | 84.7 | path B integrating, chop 1, narrow | 150 MHz |
+
+The first drawing read 84.2, 82.8, 82.7, 84.1, 84.9 and 83.9 degrees at the same crossings.
 
 One corner costs about 17 s of CPU time (signoff sim signoff/resonator1.toml core_stability --corner typ took 16.8 s), so the five corners take about 1.5 core-minutes. Not covered: the common-mode loop, whose break lies inside the extracted core; mismatch; and the two well junctions of each sampler's isolbox, which the extracted netlist does not carry (see the isolbox entry under Layout).
 
