@@ -791,14 +791,18 @@ set ota_rows {
     {{nwell VDD {cp1 cht1 cht3 pout1 psref1 pcm prst pref psref2 pout2 cht4 cht2 cp2}}}
 }
 
-# Spines and tracks are ordered so that each net of one side (d1 s1 t1 u1 g1 csp OUTN INP)
-# has the mirror nets of the other side's neighbours, and a shared net (VBP, cmfb, csb, tail)
-# lies between the two nets of a pair or beside supplies and other shared nets only. In the
-# first order of the terminals OUTN's spine ran beside VBP and csn's track beside VBP and
-# csp's beside cmfb, about 10 fF to one side only: the output swing then moved the bias line
-# and the common-mode loop at the tone's beat (design notes, Layout).
+# Spines and tracks are placed in a fixed order. Each net of one side (d1 s1 t1 u1 g1 csp
+# OUTN INP) has the mirror nets of the other side's neighbours, except that the outermost
+# low-swing nets (d1 d2 t1 t2) may end beside a supply, VCM or a quiet line where the mirror
+# net ends at the channel's edge or beside another quiet line. The shared lines VBP, cmfb and
+# tail lie between the two nets of a pair or beside supplies and other shared lines; csb's
+# spine lies beside d2. The cascode lines VBNC and VBPC lie between quiet lines and below the
+# chop tracks, whose straps cross them alike. In the first order of the terminals the chop
+# clocks ran beside VBNC and VBPC (18 and 7 fF from one chop phase only), OUTN's spine beside
+# VBP and csp's track beside cmfb (8 to 10 fF to one side only), which moved the bias and
+# common-mode lines at VALID (design notes, Whole modulator).
 # Each input's spine runs between quiet ones, and the outputs' spines keep 3 um from VCM and
-# the bias spines, so that both outputs see VDD alone.
+# the bias spines, so that the nearest spine of both outputs is VDD.
 set ota_ports {INP VSS INN VCM OUTP VDD OUTN VBP VBN VBPC VBNC P1 P1B P2 P2B CH CHB RST RSTB}
 set ota_orders {
     1 {up {d1 d2 VSS} down {VBNC RST P2 P1 CH CHB VSS}}

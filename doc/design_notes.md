@@ -88,7 +88,7 @@ A copy of the fast deck at typ with the common modes and bias monitors saved sho
 
 Narrow mode, whose tone sits exactly at fs/4 and has no slow beat, read 3.5 to 4.8 mV. Not fixed on this drawing. The cure is a drawing in which each side of a path is the mirror image of the other, with every line that passes a differential pair passing both of its nets alike.
 
-**Start-up rows: the chop clocks on the cascode lines.** Copies of the typ decks of the first drawing's sign-off (.ci/run of commit 7d2e23a, extracted core) with the bias, cascode and common-mode lines saved showed that most of the bias error is not a settling error. VBNC's mean over one path cycle moved by 36 mV peak to peak over the fast record but by 0.6 mV over one chop period (two path cycles), and the VBN2 monitor's by about 10% against 1.6%: CHOPA and CHOPB each coupled 18 fF onto VBNC (and 6.6 fF onto VBPC) where their complements coupled under 0.6 fF, so the cascode lines carried a ripple at the chop period, and the one-path-cycle windows at VALID and at the end of the record sat in different chop states. The first integrators' common modes moved by 16 to 19 mV over one-path-cycle windows and by 13 to 14 mV over chop periods. In the OTA cell the chop clocks' spines and tracks ran beside VBNC and VBPC, OUTN's spine beside VBP (10 fF to one output only), and the tracks of csp and csn, which carry the outputs in P2, beside cmfb and VBP on one side only. A first cure, a 2.4 pF cap_cmim on each bias and cascode line, met valid_bias_fast at typ and fast_hot but slowed the lines' start-up so far that the narrow common mode read 28 to 74 mV and two runs lost the time step; it was not kept. The OTA's spines and tracks are now placed in a fixed order (layout/resonator1.tcl, ota_orders and ota_inner): each net of one side has the mirror nets of the other side's neighbours, each shared line (VBP, cmfb, csb, tail) lies between the two nets of a pair or beside supplies and other shared lines, the cascode lines lie between quiet lines and below the chop tracks, which cross them alike, and both outputs' spines keep 3 um from VCM and the bias spines. The couplings of the extracted core (signoff extract signoff/habra.toml resonator1):
+**Start-up rows: the chop clocks on the cascode lines.** Copies of the typ decks of the first drawing's sign-off (.ci/run of commit 7d2e23a, extracted core) with the bias, cascode and common-mode lines saved showed that most of the bias error is not a settling error. VBNC's mean over one path cycle moved by 36 mV peak to peak over the fast record but by 0.6 mV over one chop period (two path cycles), and the VBN2 monitor's by about 10% against 1.6%: CHOPA and CHOPB each coupled 18 fF onto VBNC (and 6.6 fF onto VBPC) where their complements coupled under 0.6 fF, so the cascode lines carried a ripple at the chop period, and the one-path-cycle windows at VALID and at the end of the record sat in different chop states. The first integrators' common modes moved by 16 to 19 mV over one-path-cycle windows and by 13 to 14 mV over chop periods. In the OTA cell the chop clocks' spines and tracks ran beside VBNC and VBPC, OUTN's spine beside VBP (10 fF to one output only), and the tracks of csp and csn, which carry the outputs in P2, beside cmfb and VBP on one side only. A first cure, a 2.4 pF cap_cmim on each bias and cascode line, met valid_bias_fast at typ and fast_hot but slowed the lines' start-up so far that the narrow common mode read 28 to 74 mV and two runs lost the time step; it was not kept. The OTA's spines and tracks are now placed in a fixed order (layout/resonator1.tcl, ota_orders and ota_inner): each net of one side has the mirror nets of the other side's neighbours, except that the outermost low-swing nets (d1, d2, t1, t2) may end beside a supply, VCM or a quiet line where their mirror ends at an edge or beside another quiet line; the shared lines VBP, cmfb and tail lie between the two nets of a pair or beside supplies and other shared lines, and csb's spine lies beside d2; the cascode lines lie between quiet lines and below the chop tracks, which cross them alike; and both outputs' spines keep 3 um from VCM and the bias spines. Smaller one-sided couplings remain inside the OTA (tail from t2 4.7 fF against 1.7 fF from t1, csb from OTA1AN 3.6 fF against 1.7 fF from OTA1AP, csb from d2 2.9 fF). The couplings of the extracted core (signoff extract signoff/habra.toml resonator1):
 
 | Coupling (fF) | First drawing | Reordered |
 |---|---|---|
