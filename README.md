@@ -43,6 +43,8 @@ Figures from ngspice, each from the sign-off run of `.ci/run` on a fresh clone o
 | headroom | 400 Ohm at slow_cold |  | 109.7 |  |  | 290.3 Ohm | headroom |
 | core_pm (first resonator, extracted) | at least 60 deg | 84.0 | 79.0 | 85.5 | 83.5 | 19.0 deg | core_stability |
 
+Common-mode and bias errors are means over one path cycle (two CLK periods) from VALID against the same mean over the last path cycle of the run, with the tone of the function row; a tone off fs/4 moves both with its beat, and single end-of-phase samples of the common mode move with the bits. powerdown counts the current into VDD, VREFP, VREFN and VCM with the inputs at VCM; the bias source's 10 uA, which the power-down device passes to VSS, is not counted.
+
 Every locked transistor row is met at every corner; core_pm also reads 79.1 degrees at ss, 1.08 V, -40 C with bcs passives. The start-up rows valid_cm_fast, valid_bias_fast and valid_bias_narrow were missed on the first drawing of the first resonator (up to 19.17 mV and 4.69%), whose OTA cell ran the chop clocks beside the cascode lines and one output beside the bias line; the OTA's spines and tracks are now ordered so that the bias, cascode and common-mode lines no longer run beside one side of a pair or one chop phase only, and the one-sided couplings of 7 to 18 fF onto VBP1, VBNC, VBPC and cmfb fell to about 1 fF or less (design notes, Whole modulator; the attempts are recorded in doc/attempts). The rows of the model, of the image and of the sequencer's own benches are not built yet and are listed in signoff/pending, with the two plan budgets that the first OTA misses (gain and chopped offset, design notes, Budgets not met).
 
 ### Schematic and extracted core

@@ -2,7 +2,7 @@
 
 HABRA is a fourth-order switched-capacitor bandpass sigma-delta modulator for a duty-cycled IF receiver on IHP SG13G2. It converts a differential IF of 0.8 V peak differential full scale into a 1-bit stream at fs with its noise notch at fs/4. The loop is a second-order lowpass loop mapped by z^-1 -> -z^-2 and built as two interleaved paths at fs/2, each a pair of chopped integrators, sharing the input, the references and one comparator. The first OTA of each path is chopper-stabilised so that its offset leaves the band.
 
-Every figure below names the run that produced it and says whether it comes from the extracted layout of the first resonator (capacitance only, every other block from its schematic) or from the schematics alone. The real-number model that will give the SNDR and image figures is not built yet.
+Every figure below names the run that produced it and says whether it comes from the extracted layout of the first resonator (capacitance only, every other block from its schematic) or from the schematics alone. The real-number model that will give the SNDR and image figures is not built yet, but the drawn core's fs/4 spur already bounds the fast SNDR (Peak SNDR row below).
 
 ## Operating conditions
 
@@ -24,17 +24,17 @@ Every figure below names the run that produced it and says whether it comes from
 | INP, INN | analog in | differential IF input |
 | VREFP, VREFN | reference in | DAC references |
 | VCM | reference in | input and output common mode |
-| IBIAS | current in | bias current, sunk to VSS in power-down |
+| IBIAS | current in | bias current; sunk to VSS while EN is low, so the source's 10 uA keeps flowing through the IP unless the source is turned off with EN |
 | CLK | digital in | sampling clock at fs; every sampling instant is a rising edge |
 | EN | digital in | high runs the modulator, low powers it down |
 | MODE | digital in | high fast mode, low narrow mode |
 | CNT[3:0] | digital in | valid delay setting |
 | BS | digital out | output bit, changes after the CLK rising edge |
-| VALID | digital out | the output is settled |
+| VALID | digital out | the output is settled; after a MODE change it stays high until the third rising CLK edge (Power-up) |
 
 ## Power-up
 
-EN passes a two-flop synchroniser. The sequencer then holds the resonators in reset for 16 cycles, with each integration capacitor's input plate at VCMI and its output plate at VCM, and raises VALID after 8 (CNT+1) further cycles in fast mode or 4 (CNT+1) in narrow mode. A change of MODE while EN is high restarts the sequence. EN low turns every bias off, sinks IBIAS to VSS, resets the clock dividers and holds the sequencer.
+EN passes a two-flop synchroniser. The sequencer then holds the resonators in reset for 16 cycles, with each integration capacitor's input plate at VCMI and its output plate at VCM, and raises VALID after 8 (CNT+1) further cycles in fast mode or 4 (CNT+1) in narrow mode. A change of MODE while EN is high restarts the sequence: VALID falls at the third rising CLK edge after the change (two synchroniser stages, then the restart; Icarus runs of the sequencer's RTL and of its Yosys netlist), while the bias follows MODE at once, so the bits of those cycles are flagged valid with the bias away from its final value. Change MODE with EN low. EN low turns every bias off, sinks IBIAS to VSS, resets the clock dividers and holds the sequencer.
 
 ## Measured figures
 
@@ -53,11 +53,13 @@ The specification rows come from the sign-off of `.ci/run` on a fresh clone of t
 | OTA common-mode phase margin, worst case (deg) | 60 min | 89.0 | 84.5 | 88.3 | 88.9 | stability, schematic |
 | First OTAs' phase margin inside the first resonator (deg) | 60 min | 84.0 | 79.0 | 85.5 | 83.5 | core_stability, extracted; 79.1 at ss, 1.08 V, -40 C, bcs passives |
 | VALID after EN, CNT = 3, fast / narrow (us) | 1 | 0.622 / 0.789 | 0.622 / 0.789 | 0.622 / 0.789 | 0.622 / 0.789 | modulator benches, extracted |
-| Output common-mode error at VALID, fast / narrow (mV) | 10 | 1.74 / 0.57 | 4.44 / 2.10 | 2.41 / 0.93 | 0.71 / 1.71 | modulator benches, extracted |
-| Bias error at VALID, fast / narrow (%) | 1 | 0.41 / 0.45 | 0.51 / 0.48 | 0.43 / 0.23 | 0.35 / 0.29 | modulator benches, extracted |
-| Power-down current, bias source on (uA) | 5 at fast_hot | | | | 3.07 | powerdown, extracted |
+| Output common-mode error at VALID, fast / narrow (mV, read as below the table) | 10 | 1.74 / 0.57 | 4.44 / 2.10 | 2.41 / 0.93 | 0.71 / 1.71 | modulator benches, extracted |
+| Bias error at VALID, fast / narrow (%, read as below the table) | 1 | 0.41 / 0.45 | 0.51 / 0.48 | 0.43 / 0.23 | 0.35 / 0.29 | modulator benches, extracted |
+| Power-down current, EN low, clock stopped (uA, counted as below the table) | 5 at fast_hot | | | | 3.07 | powerdown, extracted |
 | Sampler on-resistance over VCM +- 0.4 V (Ohm) | 400 at slow_cold | | 109.7 | | | headroom, schematic |
-| Peak SNDR, fast / narrow; image rejection | 54 / 66 dB; 40 dB | not yet measured | | | | the model and image benches are not built |
+| Peak SNDR, fast / narrow; image rejection | 54 / 66 dB; 40 dB | not yet measured; fast mode is bounded by the drawn core's nominal fs/4 spur of -57.0 dBFS at typ (offset bench, extracted), which lies in the band and leaves at most 51 dB at -6 dBFS, so a tone must stand above -3 dBFS before the spur alone allows 54 dB | | | | the model and image benches are not built |
+
+Common-mode and bias errors are means over one path cycle (two CLK periods) from VALID against the same mean over the last path cycle of the run, with the tone of the function row; a tone off fs/4 moves both with its beat, and single end-of-phase samples of the common mode move with the bits. The power-down figure counts the current into VDD, VREFP, VREFN and VCM (the inputs are held at VCM); the bias source keeps driving its 10 uA into IBIAS, which the power-down device passes to VSS, so about 13 uA flows through the IP while the source stays on.
 
 ### Design figures
 
