@@ -64,7 +64,7 @@ Each pair of figures comes from the same bench at typ, nominal devices. The extr
 
 ### CPU time
 
-The `.ci/run` on a fresh clone of commit 45986b0, which gave the figures above, took 145.4 core-minutes in 23.6 minutes on this machine's 8 cores, inside the plan's budget of 200 core-minutes. Earlier runs of the first drawing took 129.7 and 166.5 core-minutes with identical figures, so the CPU time of the same run varies by about a quarter. Since that drawing both modulator benches integrate with gear, under which all eight of their runs complete on the present drawing, where a narrow run under the trapezoidal rule lost the time step (design notes, Whole modulator). By bench, in the run of 45986b0:
+The `.ci/run` on a fresh clone of commit 45986b0, which gave the figures above, took 145.4 core-minutes in 23.6 minutes on this machine's 8 cores, inside the plan's budget of 200 core-minutes. Earlier runs of the first drawing took 129.7 and 166.5 core-minutes with identical figures, so the CPU time of the same run varies by about a quarter. Since that drawing both modulator benches integrate with gear, under which all eight of their runs complete on the present drawing, where a narrow run under the trapezoidal rule lost the time step (design notes, Whole modulator). The final .ci/run of the same circuits and benches, after changes to the documents only, took 158.4 core-minutes in 23.4 minutes with identical figures (commit f48706c). By bench, in the run of 45986b0:
 
 | Bench or step | Processes | Core-minutes |
 |---|---|---|

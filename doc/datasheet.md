@@ -70,7 +70,7 @@ Common-mode and bias errors are means over one path cycle (two CLK periods) from
 | Peak integrator outputs at -6 dBFS, fast mode, typ | w1 0.376 V, w2 0.239 V differential | modulator_fast, extracted, sign-off above |
 | OTA differential gain, centre / lowest at the swing edge | 43.7 / 39.6 dB typ, 41.3 / 33.9 dB slow_hot | stability, schematic, sign-off above |
 | OTA supply current, stage 1 / stage 2 | 161 / 82 uA fast mode, 82 / 42 uA narrow mode, typ | stability, schematic, sign-off above |
-| Residual offset per path after chopping, nominal devices | 0.990 mV (path A), 0.553 mV (path B), fs/4 spur -57.0 dBFS at typ | signoff sim offset --corner typ, extracted |
+| Residual offset per path after chopping, nominal devices | 0.990 mV (path A), 0.553 mV (path B), fs/4 spur -57.0 dBFS at typ | signoff sim offset --corner typ on commit 45986b0, extracted |
 | Residual offset per path at the loop input, ten mismatch samples | 0.63 mV rms per path in fast mode, largest 1.33 mV; fs/4 spur estimates up to -54.8 dBFS | signoff sim path_mismatch --corner typ --samples 10, schematic (design notes, Path mismatch) |
 | Comparator decision for 1 mV | 0.829 ns at slow_cold | signoff sim comparator at slow_cold, schematic |
 

@@ -99,7 +99,7 @@ Narrow mode, whose tone sits exactly at fs/4 and has no slow beat, read 3.5 to 4
 | VBP1 from csp, csn | 0.04, 7.15 | both under 0.3 |
 | OTA1AP with W1AP, OTA1AN with W1AN, total | 207.5, 203.6 | 199.2, 196.8 |
 
-The start-up rows then read, on a copy of the project with the reordered drawing (signoff sim signoff/habra.toml modulator_fast modulator_narrow at the four corners, extracted core): valid_cm_fast 1.74, 4.44, 2.41 and 0.71 mV, valid_bias_fast 0.41, 0.51, 0.43 and 0.35%, valid_bias_narrow 0.25, 0.41 and 0.45% at typ, slow_cold and fast_hot (typ, slow_cold, slow_hot, fast_hot), while the narrow run at slow_hot lost the time step at 1.77 us (next paragraph). With gear in both modes the sign-off of .ci/run on a fresh clone (commit 45986b0, extracted core) meets every start-up row at every corner, with the figures of the README. The record of each attempt is in doc/attempts. The drawing is otherwise unchanged: DRC clean, LVS matched, the same area.
+The start-up rows then read, on a copy of the project with the reordered drawing (signoff sim signoff/habra.toml modulator_fast modulator_narrow at the four corners, extracted core): valid_cm_fast 1.74, 4.44, 2.41 and 0.71 mV, valid_bias_fast 0.41, 0.51, 0.43 and 0.35%, valid_bias_narrow 0.25, 0.41 and 0.45% at typ, slow_cold and fast_hot (typ, slow_cold, slow_hot, fast_hot), while the narrow run at slow_hot lost the time step at 1.77 us (next paragraph). With gear in both modes the sign-off of .ci/run on a fresh clone (commit 45986b0, extracted core) meets every start-up row at every corner, with the figures of the README. The same sign-off reads the fast image 44.7 dB below the tone at slow_hot, against 51.5 dB on the first drawing (and 54.5, 56.2 and 52.6 dB at the other corners, against 50.4, 45.8 and 45.4); the row holds 40 dB, and the change at slow_hot is not analysed. The record of each attempt is in doc/attempts. The drawing is otherwise unchanged: DRC clean, LVS matched, the same area.
 
 **Narrow runs under the trapezoidal rule on the reordered drawing.** The narrow run at slow_hot lost the time step at 1.77 us, again at vrefp, under the trapezoidal rule that had carried the first drawing's four narrow runs. Copies of the four narrow decks with the rule damped (`.options xmu=0.4`) lost it at typ (5.58 us) and fast_hot (2.31 us), and copies under gear completed all four with the same start-up and tone figures as the sign-off that followed (narrow tone error 0.212, 0.219, 0.267 and 0.289 dB). Both modulator benches now integrate with gear (benches/modulator_run.inc). A suspect not checked: the kit's cap_cmim puts 55 mOhm in series with each capacitor, a time constant of about 0.1 ps on each reference decoupling capacitor, where the trapezoidal rule leaves the capacitor current ringing from step to step and gear damps it. The cause is not found.
 
@@ -392,7 +392,7 @@ The choice of levels moves the margin little. At typ, 3 nA on the RST copy (abou
 
 ### Results
 
-Every figure below comes from `signoff run signoff/resonator1.toml` (SIGNOFF PASS) on the extracted layout. The limit is 60 degrees at every corner.
+Every figure below comes from `signoff run signoff/resonator1.toml` (SIGNOFF PASS, on the tree of commit 45986b0 and in its .ci/run) on the extracted layout. The limit is 60 degrees at every corner.
 
 | Corner | pm_deg | Integrating, fast | Holding, fast | Integrating, narrow | Holding, narrow |
 |---|---|---|---|---|---|
@@ -402,7 +402,7 @@ Every figure below comes from `signoff run signoff/resonator1.toml` (SIGNOFF PAS
 | fast_hot | 83.5 | 83.5 deg at 99 MHz | 84.9 deg at 94 MHz | 83.8 deg at 61 MHz | 84.9 deg at 57 MHz |
 | slow_cold_bcs | 79.1 | 88.9 deg at 117 MHz | 79.1 deg at 170 MHz | 86.9 deg at 74 MHz | 82.3 deg at 109 MHz |
 
-These figures are of the drawing with the OTA's reordered spines and tracks (Layout, start-up rows); the first drawing read 83.3, 78.4, 84.7, 82.9 and 78.6 degrees at the same corners. Each entry is the worse path and chop state of that network and mode. The two paths agree within 0.03 degrees in mirrored cases, and the chop state moves the margin by up to 1.4 degrees. The worst case is a holding path at slow_cold in fast mode, where the hold network's unity-gain frequency rises from 100 MHz at typ to 169 MHz while the integration network's moves little. The Cs2 sampling switch has its highest on-resistance there, which would hide part of Cs2 from the OTA near 150 MHz; no separate run checked this explanation. Against the schematic stability bench at typ (82.8 to 83.7 degrees at 196 to 220 MHz integrating and 94.8 to 95.6 degrees at 192 to 217 MHz holding in fast mode; signoff sim signoff/habra.toml stability --corner typ, schematic), the extracted core halves the unity-gain frequency, because the summing-node and output wiring lowers the feedback factor and loads the outputs. The integration margin stays about the same and the hold margin drops by about 8 degrees. The same deck on the core's schematic, which carries no wire loads (a copy of the typ run of `signoff sim signoff/resonator1.toml core_stability --corner typ --schematic` with the inner node names changed, run with ngspice), reads 82.1 degrees at 253 MHz integrating and 96.0 degrees at 218 MHz holding in fast mode, and 81.1 and 92.9 degrees in narrow mode, close to the schematic stability bench, so the change comes from the extracted wiring and not from the bench. The schematic bench's lowest margin, 65.2 degrees in the hold network at ss with bcs passives, 1.08 V and -40 C, is 79.1 degrees on the extracted core.
+These figures are of the drawing with the OTA's reordered spines and tracks (Whole modulator, start-up rows), run on the tree of commit 45986b0; the first drawing read 83.3, 78.4, 84.7, 82.9 and 78.6 degrees at the same corners. Each entry is the worse path and chop state of that network and mode. The two paths agree within 0.03 degrees in mirrored cases, and the chop state moves the margin by up to 1.4 degrees. The worst case is a holding path at slow_cold in fast mode, where the hold network's unity-gain frequency rises from 100 MHz at typ to 169 MHz while the integration network's moves little. The Cs2 sampling switch has its highest on-resistance there, which would hide part of Cs2 from the OTA near 150 MHz; no separate run checked this explanation. Against the schematic stability bench at typ (82.8 to 83.7 degrees at 196 to 220 MHz integrating and 94.8 to 95.6 degrees at 192 to 217 MHz holding in fast mode; signoff sim signoff/habra.toml stability --corner typ, schematic), the extracted core halves the unity-gain frequency, because the summing-node and output wiring lowers the feedback factor and loads the outputs. The integration margin stays about the same and the hold margin drops by about 8 degrees. The same deck on the core's schematic, which carries no wire loads (a copy of the typ run of `signoff sim signoff/resonator1.toml core_stability --corner typ --schematic` with the inner node names changed, run with ngspice), reads 82.1 degrees at 253 MHz integrating and 96.0 degrees at 218 MHz holding in fast mode, and 81.1 and 92.9 degrees in narrow mode, close to the schematic stability bench, so the change comes from the extracted wiring and not from the bench. The schematic bench's lowest margin, 65.2 degrees in the hold network at ss with bcs passives, 1.08 V and -40 C, is 79.1 degrees on the extracted core.
 
 The bench was also run once at the other crossings of benches/crossings.toml, with benches/core_crossings.toml (signoff sim benches/core_crossings.toml core_stability -j 6, extracted layout of the reordered drawing, commit 45986b0; 73 s of CPU time for the six, extraction included):
 
